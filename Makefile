@@ -1,0 +1,40 @@
+# Slaqo build targets
+
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+PYTHON    ?= python3
+
+STDCELL_LIB   := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+LOGIC_DIR := build/logic
+LOGIC_RTL := rtl/sar_logic.sv
+
+.PHONY: logic logic-test
+
+# synthesise the conversion logic to kit cells
+logic: $(LOGIC_DIR)/sar_logic.spice
+
+$(LOGIC_DIR)/sar_logic.spice: $(LOGIC_RTL) scripts/logic_netlist.py
+	mkdir -p $(LOGIC_DIR)
+	TMPDIR=/tmp yosys -q -l $(LOGIC_DIR)/yosys.log -p "\
+	    read_liberty -lib $(STDCELL_LIB); \
+	    read_slang $(LOGIC_RTL); \
+	    synth -top sar_logic -flatten; \
+	    dfflibmap -liberty $(STDCELL_LIB); \
+	    abc -liberty $(STDCELL_LIB); \
+	    opt_clean; \
+	    hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	    insbuf -buf sg13g2_buf_1 A X; \
+	    opt_clean; \
+	    check -assert; \
+	    tee -o $(LOGIC_DIR)/stat.txt stat -liberty $(STDCELL_LIB); \
+	    write_json $(LOGIC_DIR)/sar_logic.json"
+	$(PYTHON) scripts/logic_netlist.py $(LOGIC_DIR)/sar_logic.json $@ --cells $(STDCELL_SPICE)
+
+# run the self-checking RTL testbench
+logic-test:
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -o $(LOGIC_DIR)/tb_sar_logic.vvp tests/logic/tb_sar_logic.sv $(LOGIC_RTL)
+	vvp -n $(LOGIC_DIR)/tb_sar_logic.vvp | tee $(LOGIC_DIR)/tb_sar_logic.log
+	grep -q '^[0-9]* passed, 0 failed$$' $(LOGIC_DIR)/tb_sar_logic.log

@@ -1,0 +1,121 @@
+// SAR conversion control
+
+module sar_logic (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        rng,
+    input  logic        cmp,
+    output logic        rng_clk,
+    output logic        latch,
+    output logic        sel_hg,
+    output logic        sel_lg,
+    output logic        trk,
+    output logic        ts,
+    output logic [9:0]  dac,
+    output logic [10:0] dout,
+    output logic        valid
+);
+
+    localparam logic [3:0] LAST_CYCLE = 4'd15;
+
+    logic       start_q;
+    logic       running;
+    logic [3:0] cycle;
+    logic       range_q;
+    logic       latch_enable;
+    logic       latch_enable_held;
+
+    // step the frame counter
+    logic       frame_end;
+    logic       next_running;
+    logic [3:0] next_cycle;
+
+    assign frame_end = running && cycle == LAST_CYCLE;
+
+    always_comb begin
+        if (running && !frame_end) begin
+            next_running = 1'b1;
+            next_cycle   = cycle + 4'd1;
+        end else begin
+            next_running = start_q;
+            next_cycle   = 4'd0;
+        end
+    end
+
+    // register the rising-edge outputs
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_q      <= 1'b0;
+            running      <= 1'b0;
+            cycle        <= 4'd0;
+            rng_clk      <= 1'b0;
+            latch_enable <= 1'b0;
+        end else begin
+            start_q      <= start;
+            running      <= next_running;
+            cycle        <= next_cycle;
+            rng_clk      <= next_running && next_cycle == 4'd0;
+            latch_enable <= next_running && next_cycle >= 4'd5 && next_cycle <= 4'd14;
+        end
+    end
+
+    // load and resolve the SAR register
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dac <= '0;
+        end else if (next_running && next_cycle == 4'd1) begin
+            dac <= 10'b10_0000_0000;
+        end else if (next_running && next_cycle >= 4'd6) begin
+            dac[4'd15 - next_cycle] <= cmp;
+            if (next_cycle != LAST_CYCLE)
+                dac[4'd14 - next_cycle] <= 1'b1;
+        end
+    end
+
+    // load the output word
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dout  <= '0;
+            valid <= 1'b0;
+        end else begin
+            valid <= frame_end;
+            if (frame_end)
+                dout <= {range_q, dac};
+        end
+    end
+
+    // drive the switch phases on the falling edge
+    // The range decision is taken from rng itself at 0.5, because range_q
+    // changes on that same edge.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            range_q <= 1'b0;
+            trk     <= 1'b0;
+            sel_hg  <= 1'b0;
+            sel_lg  <= 1'b0;
+            ts      <= 1'b1;
+        end else begin
+            if (running && cycle == 4'd0)
+                range_q <= rng;
+            trk    <= running && cycle <= 4'd3;
+            sel_hg <= running && cycle <= 4'd3 && !(cycle == 4'd0 ? rng : range_q);
+            sel_lg <= running && cycle <= 4'd3 &&  (cycle == 4'd0 ? rng : range_q);
+            ts     <= !(running && cycle >= 4'd4 && cycle <= 4'd14);
+        end
+    end
+
+    // gate the comparator latch clock
+    // The enable changes just after a rising edge, so it is held in a latch
+    // that is transparent while clk is high and gated with the low phase of
+    // clk. This is the clock-gate cell arrangement and gives no glitch.
+    always_latch begin
+        if (!rst_n)
+            latch_enable_held = 1'b0;
+        else if (clk)
+            latch_enable_held = latch_enable;
+    end
+
+    assign latch = latch_enable_held && !clk;
+
+endmodule

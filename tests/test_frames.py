@@ -1,0 +1,129 @@
+"""Output-word decoding and code errors of the whole-circuit benches."""
+
+import numpy as np
+import pytest
+
+from slaqo.frames import WRONG_RANGE_LSB, ideal_code, read_words, sampling_instants, word_errors
+from slaqo.post import convert_figures
+from slaqo.waveform import WaveformError, read_wrdata
+
+VDD = 1.2
+VREF = 0.8
+FRAME = 1e-6
+
+
+def square(time, start, stop, high=VDD, edge=1e-9):
+    """A logic level that is high from start to stop, with linear edges."""
+    rise = np.clip((time - start) / edge, 0, 1)
+    fall = np.clip((time - stop) / edge, 0, 1)
+    return high * (rise - fall)
+
+
+def synthetic_run(words, inputs, threshold=0.7):
+    """Waveforms of frames whose k-th word is words[k] and whose k-th input pair is inputs[k]."""
+    time = np.arange(0, (len(words) + 1) * FRAME + 100e-9, 0.5e-9)
+    data = {"time": time, "valid": np.zeros_like(time), "xdut.ts": np.full_like(time, VDD)}
+    for bit in range(11):
+        data[f"dout{bit}"] = np.zeros_like(time)
+    data["src_hg"] = np.zeros_like(time)
+    data["src_lg"] = np.zeros_like(time)
+    data["src_th"] = np.full_like(time, threshold)
+    for index, (word, (high, low)) in enumerate(zip(words, inputs)):
+        start = 250e-9 + index * FRAME
+        sample = start + 281.25e-9
+        # ts low from the sampling instant to 15.5 cycles
+        data["xdut.ts"] -= square(time, sample, start + 968.75e-9)
+        data["src_hg"] += np.where((time >= start - 400e-9) & (time < start + 600e-9), high, 0)
+        data["src_lg"] += np.where((time >= start - 400e-9) & (time < start + 600e-9), low, 0)
+        strobe = start + FRAME
+        data["valid"] += square(time, strobe + 0.3e-9, strobe + 62.8e-9)
+        for bit in range(11):
+            if (word >> bit) & 1:
+                data[f"dout{bit}"] += square(time, strobe + 0.3e-9, strobe + FRAME)
+    return data
+
+
+def test_ideal_code_known_levels():
+    print("ideal code at known levels")
+    assert ideal_code(0.2003125, VREF) == 256
+    assert ideal_code(0.4, VREF) == 512
+    assert ideal_code(0.8, VREF) == 1023
+    assert ideal_code(1.3, VREF) == 1023
+    assert ideal_code(-0.3, VREF) == 0
+    # a factor of 2 in vref moves the code by a factor of 2
+    assert ideal_code(0.2003125, 2 * VREF) == 128
+
+
+def test_words_and_errors_known_answer():
+    print("two frames with known words")
+    words = [(0 << 10) | 256, (1 << 10) | 770]
+    data = synthetic_run(words, [(0.2003125, 0.4), (0.8, 0.6003125)])
+    read = read_words(data, VDD)
+    assert [(flag, code) for _, flag, code in read] == [(0, 256), (1, 770)]
+    errors = word_errors(read, sampling_instants(data, VDD), data, VREF)
+    assert errors == [0.0, 2.0]
+
+
+def test_bit_order_is_not_swapped():
+    print("unequal bits in both orders")
+    data = synthetic_run([1, 512], [(0.0005, 0.1), (0.4001, 0.1)])
+    codes = [code for _, _, code in read_words(data, VDD)]
+    assert codes == [1, 512]
+
+
+def test_wrong_range_counts_full_scale():
+    print("a wrong range flag")
+    data = synthetic_run([(1 << 10) | 256], [(0.2003125, 0.2003125)])
+    errors = word_errors(read_words(data, VDD), sampling_instants(data, VDD), data, VREF)
+    assert errors == [WRONG_RANGE_LSB]
+
+
+def test_worst_error_in_both_orders():
+    print("largest error picked whichever frame carries it")
+    for words in ([256 + 3, 512], [256, 512 - 3]):
+        data = synthetic_run(words, [(0.2003125, 0.1), (0.4003125, 0.1)])
+        errors = word_errors(read_words(data, VDD), sampling_instants(data, VDD), data, VREF)
+        assert max(errors) == 3.0
+
+
+def test_half_level_bit_fails():
+    print("a dout bit stuck between the rails")
+    data = synthetic_run([256], [(0.2003125, 0.1)])
+    data["dout3"] = np.full_like(data["time"], VDD / 2)
+    with pytest.raises(WaveformError, match="dout3"):
+        read_words(data, VDD)
+
+
+def test_convert_figures_need_every_frame():
+    print("a run with fewer words than frames")
+    data = synthetic_run([256], [(0.2003125, 0.1)])
+    for name in ["xdut.latch", "xdut.vcm", "xdut.xcore.outp", "xdut.xcore.outn", "xdut.xcore.tail", "vdda"]:
+        data[name] = np.zeros_like(data["time"])
+    with pytest.raises(WaveformError, match="1 words read, 2 expected"):
+        convert_figures(data, VDD, VREF, frames=2, preamp_gain=5)
+
+
+def test_wrdata_reader(tmp_path):
+    print("wrdata tables: good, truncated, garbled, missing")
+    good = tmp_path / "good.dat"
+    good.write_text(" time v(valid) v(xdut.ts)\n 0 0 1.2\n 1e-9 1.2 1.2\n 2e-9 1.2 0\n")
+    data = read_wrdata(good, required=["valid", "xdut.ts"])
+    assert data["xdut.ts"][-1] == 0.0
+
+    truncated = tmp_path / "truncated.dat"
+    truncated.write_text(" time v(valid)\n 0 0\n 1e-9\n")
+    with pytest.raises(WaveformError, match=":3: 1 fields"):
+        read_wrdata(truncated)
+
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" time v(valid)\n 0 0\n 1e-9 1.2x\n 2e-9 0\n")
+    with pytest.raises(WaveformError, match=":3:"):
+        read_wrdata(garbled)
+
+    other = tmp_path / "other.dat"
+    other.write_text(" time v(a)\n 0 0\n 1 1\n")
+    with pytest.raises(WaveformError, match="missing columns valid"):
+        read_wrdata(other, required=["valid"])
+
+    with pytest.raises(WaveformError, match="no waveform file"):
+        read_wrdata(tmp_path / "absent.dat")

@@ -1,0 +1,56 @@
+"""Deck text and trim-word choice of the levels benches."""
+
+import pytest
+
+from slaqo.levels import BenchError, nearest_word, parse_offsets, pwl, trim_sources, whole_deck
+
+
+def test_nearest_word_both_signs():
+    print("trim word from a straight-line fit, both signs of offset")
+    # offset falls 1 mV per trim word and crosses zero at 19.2
+    line = {word: 3.2 - 1.0 * (word - 16) for word in (8, 16, 24)}
+    assert nearest_word(line)[0] == 19
+    mirrored = {word: -value for word, value in line.items()}
+    assert nearest_word(mirrored)[0] == 19
+    # a rising offset crossing zero at 12.6
+    rising = {word: 0.85 * (word - 12.6) for word in (8, 16, 24)}
+    assert nearest_word(rising)[0] == 13
+
+
+def test_nearest_word_clamps_and_flat_fails():
+    print("out-of-range fit and a trim DAC that does nothing")
+    assert nearest_word({8: 30.0, 16: 22.0, 24: 14.0})[0] == 31
+    assert nearest_word({8: -14.0, 16: -22.0, 24: -30.0})[0] == 0
+    with pytest.raises(BenchError):
+        nearest_word({8: 1.0, 16: 1.0, 24: 1.0})
+
+
+def test_parse_offsets_reads_every_word():
+    print("front-end offsets from ngspice output")
+    text = "noise\nfrontend trim 8 offset_mv 4.5\nfrontend trim 16 offset_mv -0.25\nother 3\n"
+    assert parse_offsets(text) == {8: 4.5, 16: -0.25}
+    assert parse_offsets("frontend trim 8 offset_mv\n") == {}
+
+
+def test_trim_sources_bit_order():
+    print("trim word 18 drives trim4 and trim1")
+    lines = trim_sources(18, 1.2)
+    assert lines[0].startswith("vtrim4") and lines[0].endswith("1.2")
+    assert lines[3].startswith("vtrim1") and lines[3].endswith("1.2")
+    assert lines[4].startswith("vtrim0") and lines[4].endswith(" 0")
+
+
+def test_pwl_moves_after_sampling():
+    print("inputs change 600 ns into the previous frame")
+    text = pwl([0.1, 0.2, 0.3], 0.1)
+    assert text == "pwl(0 0.1 850.0n 0.1 851.0n 0.2 1850.0n 0.2 1851.0n 0.3)"
+    assert pwl([0.4], 0.4) == "dc 0.4"
+
+
+def test_whole_deck_holds_high_gain_at_vdda_for_low_gain():
+    print("levels_lg holds vin_hg at vdda")
+    text, codes = whole_deck("lg", 16, "h.spice", "n.spice", "/root", 1.32, 0.8)
+    assert "vhg src_hg 0 dc 1.32" in text
+    assert codes[0] == 40 and len(codes) == 7
+    text, _ = whole_deck("hg", 16, "h.spice", "n.spice", "/root", 1.2, 0.8)
+    assert "vth src_th 0 dc 0.75" in text
