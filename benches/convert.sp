@@ -20,20 +20,20 @@ vtrim2 src_trim2 0 dc 0
 vtrim1 src_trim1 0 dc 0
 vtrim0 src_trim0 0 dc 0
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .tran 0.1n 8300n
 
 .control
 set num_threads=1
 save v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(valid) v(src_hg) v(src_lg) v(src_th) v(vref) v(xdut.vcm) v(xdut.top) v(xdut.ref) v(xdut.ts) v(xdut.latch)
-+ v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.tail)
++ v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.xpreamp.tail)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata convert.dat v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(valid) v(src_hg) v(src_lg) v(src_th) v(vref) v(xdut.vcm) v(xdut.top) v(xdut.ref) v(xdut.ts) v(xdut.latch)
-+ v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.tail) v(vdda)
++ v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.xpreamp.tail) v(vdda)
 .endc
 .end

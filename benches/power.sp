@@ -14,7 +14,7 @@ vtrim2 src_trim2 0 dc 0
 vtrim1 src_trim1 0 dc 0
 vtrim0 src_trim0 0 dc 0
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .tran 0.1n 3300n
 
 .control

@@ -25,6 +25,24 @@ def read_cell_ports(spice_path):
     return ports
 
 
+def read_cell_bodies(spice_path, names):
+    bodies = {}
+    current = None
+    for line in Path(spice_path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] in names:
+            current = [line]
+            bodies[fields[1]] = current
+        elif current is not None:
+            current.append(line)
+            if fields and fields[0].lower() == ".ends":
+                current = None
+    missing = set(names) - set(bodies)
+    if missing:
+        raise NetlistError(f"cells {sorted(missing)} not found in {spice_path}")
+    return [line for name in sorted(bodies) for line in bodies[name] + [""]]
+
+
 def spice_name(name, index, width):
     base = re.sub(r"[^a-z0-9_]", "_", name.lower()).strip("_")
     return base if width == 1 else f"{base}{index}"
@@ -119,6 +137,10 @@ def write_netlist(json_path, spice_path, top, source, out_path):
     ]
     ports = port_order(module) + ["vddd", "vss"]
     body = [f".subckt {top} " + " ".join(ports)] + lines + [f".ends {top}", ""]
+
+    # copy the kit cells that are used, so the netlist stands alone
+    body += ["* kit standard cells used above, copied from the kit at build time", ""]
+    body += read_cell_bodies(spice_path, counts)
     Path(out_path).write_text("\n".join(header + body))
     return sum(counts.values())
 

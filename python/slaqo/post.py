@@ -11,7 +11,7 @@ from .frames import read_words, sampling_instants, word_errors
 from .waveform import WaveformError, at, crossings, read_wrdata
 
 CONVERT_COLUMNS = ["src_hg", "src_lg", "src_th", "valid", "xdut.ts", "xdut.latch", "xdut.vcm",
-                   "xdut.xcore.outp", "xdut.xcore.outn", "xdut.xcore.tail", "vdda"]
+                   "xdut.xcore.outp", "xdut.xcore.outn", "xdut.xcore.xpreamp.tail", "vdda"]
 
 
 def convert_figures(data, vdd, vref, frames, preamp_gain, settle_window=5e-9):
@@ -27,7 +27,7 @@ def convert_figures(data, vdd, vref, frames, preamp_gain, settle_window=5e-9):
     vcm_error = np.abs(at(data, "xdut.vcm", instants[:frames]) - settled)
 
     # tail headroom at each sampling instant
-    tail_vds = at(data, "vdda", instants[:frames]) - at(data, "xdut.xcore.tail", instants[:frames])
+    tail_vds = at(data, "vdda", instants[:frames]) - at(data, "xdut.xcore.xpreamp.tail", instants[:frames])
 
     # preamp drift over the last ns before each latch edge, referred to the input
     edges = crossings(data, "xdut.latch", vdd / 2, rising=True)
