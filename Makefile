@@ -10,7 +10,7 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 LOGIC_DIR := build/logic
 LOGIC_RTL := rtl/sar_logic.sv
 
-.PHONY: logic logic-test
+.PHONY: logic logic-test pytest signoff test frame-time
 
 # synthesise the conversion logic to kit cells
 logic: $(LOGIC_DIR)/sar_logic.spice
@@ -38,3 +38,26 @@ logic-test:
 	iverilog -g2012 -Wall -o $(LOGIC_DIR)/tb_sar_logic.vvp tests/logic/tb_sar_logic.sv $(LOGIC_RTL)
 	vvp -n $(LOGIC_DIR)/tb_sar_logic.vvp | tee $(LOGIC_DIR)/tb_sar_logic.log
 	grep -q '^[0-9]* passed, 0 failed$$' $(LOGIC_DIR)/tb_sar_logic.log
+
+# run the Python unit tests
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# run every sign-off configuration; SIGNOFF FAIL stops the build
+signoff: logic
+	@status=0; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "signoff run $$config"; \
+	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+# the whole test suite, as CI runs it
+test: logic pytest logic-test signoff
+
+# time one whole-circuit frame at tt and ss_cold
+frame-time: logic
+	$(PYTHON) -m slaqo.frametime --corners tt ss_cold --out build/frame-time

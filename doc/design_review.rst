@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each finding below is a
+case that fails in the plan as first written, with the fix that the design
+carries now and the run that shows it. A run named "pending" is listed in
+``signoff/pending`` until it is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The reference switch matched the top-plate switch, but the reference side
+       holds about 0.74 pF against 2.4 pF on the top plate. Equal injected
+       charge then gives unequal steps, 7 to 11 LSB at ff_hot and trim 16.
+     - serious
+     - The reference switch is 2.4 um against 8 um for the top-plate switch,
+       in the ratio of the two capacitances, on the same buffered phase.
+     - ``levels_hg``, ``levels_lg`` (front-end offset at trim 16) and the
+       ``frontend_offset`` row at every corner; ``convert`` at tt and ff_hot.
+   * - R2
+     - The bit cycle was budgeted longer than the 29 ns from the trial edge to
+       the latch edge. At ss_cold an input of 256.4 LSB lost bit 8 and read 255.
+     - serious
+     - DAC and preamplifier time constants each below 2.5 ns at ss_cold, as one
+       cascade. The bit 9 vref switch is about 1 kohm against 0.57 pF, and the
+       preamplifier tail is 20 uA.
+     - ``convert`` at every corner with inputs 0.4 LSB past vref/4, vref/2 and
+       3 vref/4, and the ``settling`` row (see case S2 below).
+   * - R3
+     - The range register was also dout[10], so the flag changed 14.5 cycles
+       before the code, with no strobe.
+     - serious
+     - An output register loads the range bit and the code on one rising edge,
+       and ``valid`` is high for the following cycle.
+     - ``tests/logic/tb_sar_logic.sv`` (alternating HG and LG frames, dout
+       checked between strobes) and ``convert``, which reads dout only while
+       valid is high.
+   * - R4
+     - The model's offset came from the core alone and missed the sampler's
+       charge injection, 2.7 to 4.4 LSB against the 2 LSB model rows.
+     - serious
+     - The offset against trim code is taken from a front-end run (sampler,
+       capdac and core with static DAC codes).
+     - ``levels_hg`` and ``levels_lg`` print the front-end offset. The model
+       is not built yet (pending).
+   * - R5
+     - A step of 1.54 mV at 85 C and a search that sees offset only through
+       codes left about 0.8 % of samples above 1.2 mV.
+     - serious
+     - The trim step is set by a copy of vref across an rhigh resistor, which
+       tracks the bias resistor, so the step holds over temperature. The search
+       decides between the two bracketing codes by repeated conversions.
+     - ``offset`` at every corner; ``tests/test_trim.py`` with an ambiguous
+       pair of codes in both orders.
+   * - R6
+     - A trim search on transistors plus six levels was 11 to 18 whole-circuit
+       frames, over the 10 minute bench limit.
+     - serious
+     - The search runs on the front-end offset table and one whole-circuit
+       transient converts the pedestal and six levels.
+     - ``make frame-time`` and the record in ``doc/cpu_time.rst``.
+   * - R7
+     - Minimum-length transmission gates leave a dead band around mid-rail at
+       ss_cold and 1.08 V.
+     - serious
+     - Every input-side switch uses L = 0.5 um, and the top-plate switch is an
+       8 um NMOS at L = 0.5 um.
+     - ``benches/sampler_ron.sp`` sweeps the on-resistance over 0 to 0.8 V,
+       and ``convert`` at ss_cold.
+   * - R8
+     - Tracking returns up to 1.8 pC to vcm. A 10 pF decap left vcm about
+       100 mV high at the sampling instant and pushed the preamplifier tail out
+       of saturation.
+     - serious
+     - vcm carries 50 pF of MIM, which holds the step near 36 mV.
+     - ``convert`` prints ``vcm_err_mv`` and ``tail_vds_mv`` with alternating
+       full-scale inputs.
+   * - R9
+     - The 1.14 um MIM unit was below the minimum area.
+     - minor
+     - The unit is 1.15 x 1.15 um (1.3225 um2).
+     - The unit's size is set in ``cells/capdac.spice``. Kit DRC on a drawn
+       unit is pending with the drawn DAC.
+   * - R10
+     - A wide off TG in the HG mux leaked 0.2 to 0.5 uA into the LG path at
+       ff_hot with vin_hg at vdda.
+     - minor
+     - Each path is a T-switch whose middle node is held at vss when off.
+     - ``levels_lg``, which holds vin_hg at vdda.
+   * - R11
+     - The latch budget of 20 ns at 0.2 mV contradicted the 8 ns stretch row.
+     - minor
+     - The latch is sized for 8 ns at 0.4 mV at ss_cold.
+     - ``latch`` at ss_cold.
+   * - S1
+     - Production trims once at 27 C and 1.2 V, but an offset bench that
+       searches again at each corner hides a step that drifts with
+       temperature. A 4.2 mV core trimmed to -0.4 mV at 27 C leaves -1.3 mV at
+       85 C with a PTAT step.
+     - serious
+     - The trim current is vref across an rhigh resistor, so the step is flat.
+       The offset bench finds each sample's word at 27 C and 1.2 V and holds it
+       at the corner.
+     - ``offset`` at every corner.
+   * - S2
+     - Inputs 0.4 LSB past vref/4, vref/2 and 3 vref/4 cannot fail on
+       incomplete settling. A DAC still 5 LSB short when bit 8 is decided
+       returns 255 for every input from 256 to 260, an error that never
+       exceeds the 3 LSB of the convert row.
+     - serious
+     - ``convert`` measures the preamplifier output over the last 5 ns before
+       each latch edge and refers its drift to the input. For a single pole of
+       up to 7 ns the drift bounds what is still to settle.
+     - The project's ``settling`` row (at most 0.1 mV) at every corner.
