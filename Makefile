@@ -10,7 +10,7 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 LOGIC_DIR := build/logic
 LOGIC_RTL := rtl/sar_logic.sv
 
-.PHONY: logic logic-test pytest signoff test frame-time
+.PHONY: logic logic-test pytest signoff test frame-time convert
 
 # synthesise the conversion logic to kit cells
 logic: $(LOGIC_DIR)/sar_logic.spice
@@ -61,3 +61,8 @@ test: logic pytest logic-test signoff
 # time one whole-circuit frame at tt and ss_cold
 frame-time: logic
 	$(PYTHON) -m slaqo.frametime --corners tt ss_cold --out build/frame-time
+
+# convert a few DC inputs at tt on the whole circuit and print the words (about 7 CPU minutes a frame)
+INPUTS ?= 0.1 0.45 0.78
+convert: logic
+	$(PYTHON) -m slaqo.demo $(INPUTS)

@@ -1,5 +1,7 @@
 Comparator offset before and after trim
 
+.include $ROOT/cells/comparator.spice
+
 .param vcm=0.4
 
 * supplies and reference
@@ -39,7 +41,11 @@ rtrim2 trim2src trim2 50
 rtrim1 trim1src trim1 50
 rtrim0 trim0src trim0 50
 
-* corner temperature for .control
+* corner temperature, read back in .control
+btemp tempnode 0 v=temper
+rtemp tempnode 0 1meg
+
+.control
 set num_threads=1
 option noinit
 

@@ -15,17 +15,17 @@ vtrim1 src_trim1 0 dc 0
 vtrim0 src_trim0 0 dc 0
 
 .option method=gear reltol=1e-4 klu
-.tran 0.1n 3300n
+.tran 0.1n 2300n
 
 .control
 set num_threads=1
 save i(vsupa) i(vsupd) i(vsref) v(valid)
 run
 
-* average over frames 1 and 2, after the first frame has settled
-meas tran ia avg i(vsupa) from=1250n to=3250n
-meas tran idd avg i(vsupd) from=1250n to=3250n
-meas tran iref avg i(vsref) from=1250n to=3250n
+* average over the first two frames; bias and vcm start settled from the operating point
+meas tran ia avg i(vsupa) from=250n to=2250n
+meas tran idd avg i(vsupd) from=250n to=2250n
+meas tran iref avg i(vsref) from=250n to=2250n
 let supply = -1e6 * (ia + idd)
 let vref_current = -1e6 * iref
 let digital = -1e6 * idd

@@ -34,6 +34,10 @@ PATHS = {
 }
 PEDESTAL_CODE = 40
 
+# The command bench's netlist holds the logic cell alone, so the decks read the
+# analog leaf cells from cells/, the same files that signoff lists.
+LEAF_CELLS = ["range_latch", "sampler", "capdac", "preamp", "trimdac", "latch", "bias", "vcm", "decap"]
+
 KIT_OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 
@@ -91,6 +95,7 @@ def frontend_deck(path_name, trims, header, netlist, root, vdd, vref):
         "* Slaqo front-end offset search",
         f".include {header}",
         f".include {netlist}",
+        *[f".include {root}/cells/{cell}.spice" for cell in LEAF_CELLS],
         f".include {root}/cells/comparator.spice",
         f"vsupa vdda 0 dc {vdd}",
         f"vsref src_vref 0 dc {vref}",
@@ -168,6 +173,7 @@ def whole_deck(path_name, trim, header, netlist, root, vdd, vref):
         "* Slaqo levels, whole circuit",
         f".include {header}",
         f".include {netlist}",
+        *[f".include {root}/cells/{cell}.spice" for cell in LEAF_CELLS],
         f".include {root}/cells/comparator.spice",
         f".include {root}/cells/slaqo.spice",
         f".include {root}/benches/sources.inc",
@@ -175,7 +181,7 @@ def whole_deck(path_name, trim, header, netlist, root, vdd, vref):
         f"vlg src_lg 0 {pwl(low, low[0])}",
         f"vth src_th 0 dc {setting['threshold']}",
         *trim_sources(trim, vdd),
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4 klu",
         f".tran 0.1n {end_ns:.0f}n",
         ".control",
         "set num_threads=1",
