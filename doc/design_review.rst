@@ -116,6 +116,10 @@ carries now and the run that shows it. A run named "pending" is listed in
        exceeds the 3 LSB of the convert row.
      - serious
      - ``convert`` measures the preamplifier output over the last 5 ns before
-       each latch edge and refers its drift to the input. For a single pole of
-       up to 7 ns the drift bounds what is still to settle.
+       each latch edge and refers its drift to the input, over the decisions
+       taken with the preamplifier in its linear range (within 20 mV at the
+       input), where a bit can flip. For a single pole of up to 7 ns the drift
+       bounds what is still to settle. A first version also counted decisions
+       with the output compressed at 650 mV and read 0.19 mV at tt; the linear
+       decisions of the same run drift 0.049 mV.
      - The project's ``settling`` row (at most 0.1 mV) at every corner.

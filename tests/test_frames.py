@@ -127,3 +127,43 @@ def test_wrdata_reader(tmp_path):
 
     with pytest.raises(WaveformError, match="no waveform file"):
         read_wrdata(tmp_path / "absent.dat")
+
+
+def _ramp_edges(steps):
+    """vod that moves by `drift` over the 5 ns before each edge at 100 ns spacing, ending at `level`."""
+    time = np.arange(0, 100e-9 * len(steps) + 1e-9, 0.1e-9)
+    vod = np.zeros_like(time)
+    edges = []
+    for index, (level, drift) in enumerate(steps):
+        edge = 100e-9 * (index + 1) - 20e-9
+        edges.append(edge)
+        span = (time > edge - 30e-9) & (time <= edge + 10e-9)
+        vod[span] = level - drift * np.clip((edge - time[span]) / 5e-9, 0, 1)
+    return time, vod, np.array(edges)
+
+
+def test_settling_drift_known_answer():
+    from slaqo.post import settling_drift
+    time, vod, edges = _ramp_edges([(0.010, 0.002), (-0.020, -0.0005)])
+    assert settling_drift(time, vod, edges, 5.0, 5e-9) == pytest.approx(0.002 / 5.0, rel=0.02)
+
+
+def test_settling_drift_worst_in_both_orders():
+    from slaqo.post import settling_drift
+    for steps in ([(0.010, 0.001), (0.030, 0.004)], [(0.030, 0.004), (0.010, 0.001)]):
+        time, vod, edges = _ramp_edges(steps)
+        assert settling_drift(time, vod, edges, 5.0, 5e-9) == pytest.approx(0.004 / 5.0, rel=0.02)
+
+
+def test_settling_drift_skips_saturated_decisions():
+    from slaqo.post import settling_drift
+    # 0.6 V at the output is 120 mV at the input: outside the linear range
+    time, vod, edges = _ramp_edges([(0.600, 0.010), (0.050, 0.0005)])
+    assert settling_drift(time, vod, edges, 5.0, 5e-9) == pytest.approx(0.0005 / 5.0, rel=0.02)
+
+
+def test_settling_drift_needs_a_linear_decision():
+    from slaqo.post import settling_drift
+    time, vod, edges = _ramp_edges([(0.600, 0.010)])
+    with pytest.raises(WaveformError):
+        settling_drift(time, vod, edges, 5.0, 5e-9)

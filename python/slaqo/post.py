@@ -14,6 +14,27 @@ CONVERT_COLUMNS = ["src_hg", "src_lg", "src_th", "valid", "xdut.ts", "xdut.latch
                    "xdut.xcore.outp", "xdut.xcore.outn", "xdut.xcore.xpreamp.tail", "vdda"]
 
 
+LINEAR_INPUT_V = 0.02
+
+
+def settling_drift(time, vod, edges, preamp_gain, window, linear_input=LINEAR_INPUT_V):
+    """Largest input-referred drift of the preamp output over `window` before a latch edge.
+
+    Only decisions taken with the preamplifier in its linear range count: the
+    output at the edge, referred to the input, is within `linear_input`. A
+    decision beyond it has a margin hundreds of times any drift, and a
+    compressed output's drift divided by the small-signal gain says nothing of
+    the input. The decisions near the threshold, where incomplete settling
+    flips a bit, are the ones kept.
+    """
+    at_edge = np.interp(edges, time, vod)
+    before = np.interp(edges - window, time, vod)
+    linear = np.abs(at_edge) < linear_input * preamp_gain
+    if not linear.any():
+        raise WaveformError("no latch edge with the preamplifier in its linear range")
+    return float(np.abs(at_edge - before)[linear].max()) / preamp_gain
+
+
 def convert_figures(data, vdd, vref, frames, preamp_gain, settle_window=5e-9):
     """error_lsb, vcm_err_mv, tail_vds_mv and settle_mv of one convert run."""
     words = read_words(data, vdd)
@@ -29,19 +50,19 @@ def convert_figures(data, vdd, vref, frames, preamp_gain, settle_window=5e-9):
     # tail headroom at each sampling instant
     tail_vds = at(data, "vdda", instants[:frames]) - at(data, "xdut.xcore.xpreamp.tail", instants[:frames])
 
-    # preamp drift over the last ns before each latch edge, referred to the input
+    # preamp drift over the last 5 ns before each latch edge, referred to the input
     edges = crossings(data, "xdut.latch", vdd / 2, rising=True)
     edges = edges[edges > instants[0]]
     if len(edges) < 10 * frames:
         raise WaveformError(f"{len(edges)} latch edges, {10 * frames} expected")
     vod = data["xdut.xcore.outp"] - data["xdut.xcore.outn"]
-    drift = np.abs(np.interp(edges, data["time"], vod) - np.interp(edges - settle_window, data["time"], vod))
+    settle = settling_drift(data["time"], vod, edges, preamp_gain, settle_window)
 
     return {
         "error_lsb": max(errors),
         "vcm_err_mv": 1e3 * float(vcm_error.max()),
         "tail_vds_mv": 1e3 * float(tail_vds.min()),
-        "settle_mv": 1e3 * float(drift.max()) / preamp_gain,
+        "settle_mv": 1e3 * settle,
     }
 
 
