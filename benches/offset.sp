@@ -41,6 +41,8 @@ rtrim2 trim2src trim2 50
 rtrim1 trim1src trim1 50
 rtrim0 trim0src trim0 50
 
+.option method=gear
+
 * corner temperature, read back in .control
 btemp tempnode 0 v=temper
 rtemp tempnode 0 1meg

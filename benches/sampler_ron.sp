@@ -1,6 +1,5 @@
 * Sampler on-resistance over the input range
 
-.include $ROOT/cells/sampler.spice
 
 * supplies and static phases: high-gain path tracking, top plate on vcm
 vsupply vdda 0 {vdd}

@@ -1,0 +1,36 @@
+Trimmed offset outside 1.2 mV at ff_hot
+=======================================
+
+What was seen
+-------------
+The offset bench finds each mismatch sample's trim word at 27 C and 1.2 V
+and then holds it at the corner (review case S1). Run with
+``signoff sim signoff/slaqo.toml offset --corner ff_hot`` on 2026-12-22
+(20 samples, gear integration), 6 of 20 samples end outside 1.2 mV, the worst
+at -2.68 mV (sample 12). tt (all within 0.37 mV) and ss_cold (all within
+1.07 mV) held in the clean-clone CI run of the same day (commit 6d7715c).
+
+Read from the run logs: at 27 C and 1.2 V on the ff process, the step
+between trim codes 15 and 16 (the carry into bit 4) is 2.0 to 2.5 mV in
+samples 1, 4, 9 and 12, against about 0.8 mV between other codes, so a sample
+whose offset falls in that gap keeps up to 1.2 mV at room already. The words
+found at room then move by up to another 1.5 mV at 85 C and 1.32 V.
+
+Cause
+-----
+Not found yet. The large step at the major carry points at the trim DAC
+(bit 4 against bits 0 to 3 and the always-on half unit); the drift between
+room and the corner at the preamplifier's offset terms that scale with its
+operating point. Neither has been simulated in isolation yet.
+
+Fix
+---
+Not made yet; the row is listed in ``signoff/pending`` with this figure. The
+next step is a static sweep of the trim DAC's differential current over all
+32 codes at 27 C and at ff_hot, and of the preamplifier alone, to separate the
+two.
+
+A second finding of the same work: the CI run's ff_hot sample 15 stopped with
+"timestep too small" at 1.6 ns, under the default trapezoidal integration. The
+deck now uses gear integration, as the whole-circuit decks do, and the rerun
+above finished all 20 samples.

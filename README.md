@@ -36,7 +36,36 @@ production trim search and the bench measurements.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the clean-clone CI run of 2026-12-22 (`.ci/run` at commit
+6d7715c, 77 minutes on 8 cores; verdict SIGNOFF FAIL, for the reasons given
+below), except where a row names a later `signoff sim` run. Unmet rows and
+unbuilt parts are listed in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| convert_typical (whole circuit, transistors) | at most 3 LSB | 1 LSB | | | met |
+| convert_corners | at most 3 LSB | 1 LSB | not run | not run | pending |
+| levels_hg, levels_lg (six levels after trim) | at most 3 LSB | 1, 1 | 1, 1 | 1, 1 | met |
+| path_select (20 samples, vthresh 0.5 and 0.75) | within 20 mV | | worst -8.4 mV over all | | met |
+| offset_trimmed (20 samples, word found at 27 C) | within 1.2 mV | 0.37 mV | 1.07 mV | -2.68 mV (1) | pending |
+| comparator_noise (85 C, estimate) | at most 0.3 mV | 0.362 mV | 0.368 mV | | pending |
+| supply_current | at most 150 uA | 46.1 uA | | | met |
+| bias_startup (ramps of 1 and 100 us) | at most 5 us | | worst 0.019 us | | met |
+| latch_decision (stretch, 0.4 mV) | at most 8 ns | | 1.39 ns | | met |
+| mux_on_resistance (own row) | at most 2 kohm | 1.01 | 5.87 | 0.19 | pending |
+| top_switch_on_resistance (own row) | at most 2 kohm | 0.35 | 0.38 | 0.36 | met |
+| bit9_time_constant (own row) | at most 6 ns | 1.87 | 4.21 | 1.14 | met |
+| frontend_offset (own row, trim 16) | within 0.8 mV | 0.70 mV | 0.25 mV | -0.03 mV | met |
+| settling (own row) | at most 0.1 mV | 0.049 mV (2) | not run | not run | pending |
+| model, dnl, missing codes, sndr, trim conversions, logic bench, flow | | | | | not built |
+
+(1) `signoff sim signoff/slaqo.toml offset --corner ff_hot` after the deck
+moved to gear integration; in the CI run one ff_hot sample stopped with
+"timestep too small". (2) The CI run's tt convert data read again by the
+measurement as it stands now. The CI run failed for two items that the
+configuration and the deck have fixed since (convert and settling at every
+corner stopped on a missing schematic key for the logic cell; one offset
+sample stopped on a time step); the next CI run is to show SIGNOFF OPEN.
 
 ## Commands
 
