@@ -62,9 +62,9 @@ unbuilt parts are listed in `signoff/pending`.
 (1) `signoff sim signoff/slaqo.toml offset --corner ff_hot` after the deck
 moved to gear integration; in the CI run one ff_hot sample stopped with
 "timestep too small". (2) The CI run's tt convert data read again by the
-measurement as it stands now. In the CI run, four items failed outside the
-pending list: convert_corners and settling stopped on a missing schematic
-key for the logic cell (added since), one offset sample stopped on a time
+measurement as it stands now. In the CI run, three items failed outside the
+pending list: settling stopped on a missing schematic key for the logic cell
+(added since; it also stopped convert_corners, which was listed), one offset sample stopped on a time
 step (the deck now uses gear integration, which then showed the ff_hot miss
 above), and mux_on_resistance missed at ss_cold. Each is now fixed in the
 configuration or listed in `signoff/pending`; no CI run has yet been made on
