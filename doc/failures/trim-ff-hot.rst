@@ -18,17 +18,20 @@ found at room then move by up to another 1.5 mV at 85 C and 1.32 V.
 
 Cause
 -----
-Not found yet. The large step at the major carry points at the trim DAC
-(bit 4 against bits 0 to 3 and the always-on half unit); the drift between
-room and the corner at the preamplifier's offset terms that scale with its
-operating point. Neither has been simulated in isolation yet.
+Not found yet. A static sweep of the trim DAC alone without mismatch (its
+outputs held at 0.3 V, codes 12 to 20, run by hand in build/dev, not
+committed) gives an even differential current step: 158 nA a code on the ff
+process at 27 C and 1.2 V (158 nA at tt), with no gap at the carry into bit 4.
+So the wide step at that carry comes with mismatch, which this sweep did not
+include. The same sweep at ff_hot (85 C, 1.32 V) gives 181 nA a code, 14 %
+more current than at 27 C; whether the preamplifier's gm moves with it, which
+keeps the step flat at the input, has not been simulated yet.
 
 Fix
 ---
 Not made yet; the row is listed in ``signoff/pending`` with this figure. The
-next step is a static sweep of the trim DAC's differential current over all
-32 codes at 27 C and at ff_hot, and of the preamplifier alone, to separate the
-two.
+next steps are the same static sweep over the mismatch samples that miss,
+and the preamplifier's gm at 27 C and at ff_hot, to separate the two.
 
 A second finding of the same work: the CI run's ff_hot sample 15 stopped with
 "timestep too small" at 1.6 ns, under the default trapezoidal integration. The
