@@ -17,6 +17,15 @@ little overdrive for an input near mid-rail, the same dead band that review
 case R7 found for minimum length, only narrower. The first cut chose the
 length at tt.
 
+Attempts, each a run of the ss_cold ``sampler_ron`` deck on a copy of the
+sampler with other mux TG sizes (build/dev, not committed), printing
+mux_kohm: the first cut (L = 0.5 um, NMOS 20 um, PMOS 40 um) is 0.13 kohm at
+vin 0 V and 5.87 kohm at 0.70 to 0.72 V, where the NMOS is off and the PMOS
+alone conducts with little overdrive. L = 1 um with 40 um gave 4.55 kohm,
+L = 1 um with 60 um 3.61 kohm, and L = 2 um with 80 um 2.89 kohm. L = 0.5 um
+with 60 um gave 6.12 kohm, higher than at 20 um, which is not explained yet
+and makes the deck's measurement itself the first thing to check.
+
 Fix
 ---
 Not made yet; the row is listed in ``signoff/pending`` with this figure. The
