@@ -73,7 +73,8 @@ carries now and the run that shows it. A run named "pending" is listed in
      - Every input-side switch uses L = 0.5 um, and the top-plate switch is an
        8 um NMOS at L = 0.5 um.
      - ``benches/sampler_ron.sp`` sweeps the on-resistance over 0 to 0.8 V,
-       and ``convert`` at ss_cold.
+       and ``convert`` at ss_cold. The mux misses its 2 kohm at ss_cold
+       (5.87 kohm, pending; ``doc/failures/mux-on-resistance.rst``).
    * - R8
      - Tracking returns up to 1.8 pC to vcm. A 10 pF decap left vcm about
        100 mV high at the sampling instant and pushed the preamplifier tail out
@@ -108,7 +109,8 @@ carries now and the run that shows it. A run named "pending" is listed in
      - The trim current is vref across an rhigh resistor, so the step is flat.
        The offset bench finds each sample's word at 27 C and 1.2 V and holds it
        at the corner.
-     - ``offset`` at every corner.
+     - ``offset`` at every corner. Held that way, ff_hot misses (-2.68 mV,
+       pending; ``doc/failures/trim-ff-hot.rst``).
    * - S2
      - Inputs 0.4 LSB past vref/4, vref/2 and 3 vref/4 cannot fail on
        incomplete settling. A DAC still 5 LSB short when bit 8 is decided
