@@ -44,7 +44,7 @@ unbuilt parts are listed in `signoff/pending`.
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | convert_typical (whole circuit, transistors) | at most 3 LSB | 1 LSB | | | met |
-| convert_corners | at most 3 LSB | 1 LSB | 1 LSB (3) | not run | pending |
+| convert_corners | at most 3 LSB | 1 LSB | 1 LSB (3) | 1 LSB (3) | met |
 | levels_hg, levels_lg (six levels after trim) | at most 3 LSB | 1, 1 | 1, 1 | 1, 1 | met |
 | path_select (20 samples, vthresh 0.5 and 0.75) | within 20 mV | | worst -8.4 mV over all | | met |
 | offset_trimmed (20 samples, word found at 27 C) | within 1.2 mV | 0.37 mV | 1.07 mV | -2.68 mV (1) | pending |
@@ -56,14 +56,14 @@ unbuilt parts are listed in `signoff/pending`.
 | top_switch_on_resistance (own row) | at most 2 kohm | 0.35 | 0.38 | 0.36 | met |
 | bit9_time_constant (own row) | at most 6 ns | 1.87 | 4.21 | 1.14 | met |
 | frontend_offset (own row, trim 16) | within 0.8 mV | 0.70 mV | 0.25 mV | -0.03 mV | met |
-| settling (own row) | at most 0.1 mV | 0.049 mV (2) | 0.090 mV (3) | not run | pending |
+| settling (own row) | at most 0.1 mV | 0.049 mV (2) | 0.090 mV (3) | 0.061 mV (3) | met |
 | model, dnl, missing codes, sndr, trim conversions, logic bench, flow | | | | | not built |
 
 (1) `signoff sim signoff/slaqo.toml offset --corner ff_hot` after the deck
 moved to gear integration; in the CI run one ff_hot sample stopped with
 "timestep too small". (2) The CI run's tt convert data read again by the
 measurement as it stands now. (3) `signoff sim signoff/slaqo.toml convert
---corner ss_cold` on 2026-12-22, after the configuration gained the logic
+--corner ss_cold` and `--corner ff_hot` on 2026-12-22, after the configuration gained the logic
 cell's schematic key. In the CI run, three items failed outside the
 pending list: settling stopped on a missing schematic key for the logic cell
 (added since; it also stopped convert_corners, which was listed), one offset sample stopped on a time
