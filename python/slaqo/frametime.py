@@ -8,7 +8,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from .levels import FIRST_FRAME_NS, FRAME_NS, KIT_OSDI, write_spiceinit
+from .levels import FIRST_FRAME_NS, FRAME_NS, LEAF_CELLS, write_spiceinit
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 
@@ -35,15 +35,7 @@ def frame_deck(root, netlist):
         "* Slaqo one whole-circuit frame",
         ".include header.spice",
         f".include {netlist}",
-        f".include {root}/cells/capdac.spice",
-        f".include {root}/cells/sampler.spice",
-        f".include {root}/cells/range_latch.spice",
-        f".include {root}/cells/preamp.spice",
-        f".include {root}/cells/trimdac.spice",
-        f".include {root}/cells/latch.spice",
-        f".include {root}/cells/bias.spice",
-        f".include {root}/cells/vcm.spice",
-        f".include {root}/cells/decap.spice",
+        *[f".include {root}/cells/{cell}.spice" for cell in LEAF_CELLS],
         f".include {root}/cells/comparator.spice",
         f".include {root}/cells/slaqo.spice",
         f".include {root}/benches/sources.inc",
