@@ -62,27 +62,31 @@ you must run ``make logic`` again after moving the work tree.
 
    * - Pins
      - Circuit
-   * - ``rng``, ``cmp`` (from the range latch and the comparator)
-     - every kit cell pin that the input drives in the synthesised netlist, as
-       transistors, with the cells' other inputs tied low
-   * - ``clk``, ``rst_n``, ``start`` (from the bench)
-     - one kit cell of each kind (cell and pin) that the input drives, as
-       transistors
+   * - every input (``clk``, ``rst_n``, ``start``, ``rng``, ``cmp``)
+     - the one kit cell that the input drives, as transistors: the logic takes
+       each input through its own buffer (``sg13g2_buf_4`` on ``clk``,
+       ``sg13g2_buf_1`` on the others), so this is the whole load
    * - every input
      - an ``adc_bridge`` with ``in_low`` = ``in_high`` = vdd/2 and 10 ps
        delays, into the ``d_cosim`` device (100 ps delay)
-   * - every output
+   * - outputs to the analog blocks (``rng_clk``, ``latch``, ``sel_hg``,
+       ``sel_lg``, ``trk``, ``ts``, ``dac[9:0]``)
      - a ``dac_bridge`` with 100 ps edges, then a ``sg13g2_buf_2`` as
        transistors from vddd
+   * - word outputs (``dout[10:0]``, ``valid``)
+     - the ``dac_bridge`` alone, because only the macro's pins see them
    * - ``ts``
      - exported from Icarus inverted (``ts_n``) and connected as ``~d_ts``,
        because ``d_cosim`` holds every output low at the operating point and
        ``ts`` resets high
 
-The bench inputs carry one cell of each kind rather than their whole fanout.
-``clk`` and ``rst_n`` each reach about 37 flip-flops, and that fanout as
-transistors made a frame 3.4 times slower (671 against 200 CPU seconds at tt),
-while the 50 ohm bench source hardly sees it.
+The input buffers are part of the design. The comparator's output latch and
+the range latch each drive one known gate whatever synthesis does with the
+fanout, and the clock enters its tree at one cell. Before them the view
+carried the whole fanout of ``rng`` and ``cmp`` and one cell of each kind on
+the bench inputs, and ``clk`` and ``rst_n`` each reached about 37 flip-flops.
+The buffers and the bridged word pins took a frame at ss_cold from 211 to 161
+CPU seconds (``doc/cpu_time.rst``).
 
 Registered outputs
 ------------------
@@ -116,8 +120,8 @@ transistor view shows the logic working at a corner in the power runs below.
 Same words in both views
 ------------------------
 
-The six frames of the convert bench were converted at tt in both views, on
-one copy of the deck that ``signoff sim signoff/slaqo.toml convert --corner
+The six frames of the convert bench were converted at tt in both views, with
+the synthesis before the input buffers, on one copy of the deck that ``signoff sim signoff/slaqo.toml convert --corner
 tt`` wrote (analog blocks as schematics, the comparator core included). Only
 the logic view and its step differ between the two runs.
 
@@ -196,13 +200,17 @@ copy of its deck with ``cells/slaqo_top.spice`` and the transistor netlist in
 place of the co-simulation view, timed with ``time``. Both ran on a machine
 shared with other simulations, which stretches CPU time by an unknown amount.
 
+With the input buffers the transistor view was run only in the power bench
+(one frame, below), not on the six convert frames, which take about 110 CPU
+minutes in that view.
+
 Power runs with the logic as transistors
 ----------------------------------------
 
-The power bench converts two frames of 0.3003906 V (384.5 LSB) on the
+The power bench converts one frame of 0.3003906 V (384.5 LSB) on the
 high-gain path at trim 16 with every block as transistors, the logic
 included, at ``.tran 0.1n``, gear, ``reltol=1e-4`` and KLU. Its post step
-reads both words and fails the run when one is more than 3 LSB from ideal
+reads the word and fails the run when it is more than 3 LSB from ideal
 (``words_wrong``). ``make power-corners`` runs it once at ss_cold and once at
 ff_hot, outside CI, and keeps each run in ``build/power-corners/``.
 
@@ -231,8 +239,9 @@ ff_hot, outside CI, and keeps each run in ``build/power-corners/``.
      - 1.30
      - 29.6 minutes
 
-Both runs were made on 2026-12-23, the comparator core as the extraction of
-its layout and the other blocks as schematics. The ss_cold run came from
+Both runs were made on 2026-12-23 with two frames and the synthesis before
+the input buffers, the comparator core as the extraction of its layout and
+the other blocks as schematics. The ss_cold run came from
 ``make power-corners``. Its ff_hot run stopped at the bench's limit of 30
 minutes, which signoff enforces, so the limit is now 60 minutes and the ff_hot
 figures come from ``signoff sim signoff/slaqo.toml power --corner ff_hot`` run

@@ -19,6 +19,22 @@ module sar_logic (
 
     localparam logic [3:0] LAST_CYCLE = 4'd15;
 
+    // enter through one kit buffer each
+    // The comparator and the range latch then drive one known gate whatever
+    // synthesis makes of the fanout, and the clock enters its tree at one cell
+    // (buf_4: the clock reaches about 25 flip-flops and the clock gate).
+    logic clk_i;
+    logic rst_n_i;
+    logic start_i;
+    logic rng_i;
+    logic cmp_i;
+
+    sg13g2_buf_4 clk_buf   (.A(clk),   .X(clk_i));
+    sg13g2_buf_1 rst_n_buf (.A(rst_n), .X(rst_n_i));
+    sg13g2_buf_1 start_buf (.A(start), .X(start_i));
+    sg13g2_buf_1 rng_buf   (.A(rng),   .X(rng_i));
+    sg13g2_buf_1 cmp_buf   (.A(cmp),   .X(cmp_i));
+
     logic       start_q;
     logic       running;
     logic [3:0] cycle;
@@ -47,15 +63,15 @@ module sar_logic (
     end
 
     // register the rising-edge outputs
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_i or negedge rst_n_i) begin
+        if (!rst_n_i) begin
             start_q      <= 1'b0;
             running      <= 1'b0;
             cycle        <= 4'd0;
             rng_clk      <= 1'b0;
             latch_enable <= 1'b0;
         end else begin
-            start_q      <= start;
+            start_q      <= start_i;
             running      <= next_running;
             cycle        <= next_cycle;
             rng_clk      <= next_running && next_cycle == 4'd0;
@@ -64,21 +80,21 @@ module sar_logic (
     end
 
     // load and resolve the SAR register
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_i or negedge rst_n_i) begin
+        if (!rst_n_i) begin
             dac <= '0;
         end else if (next_running && next_cycle == 4'd1) begin
             dac <= 10'b10_0000_0000;
         end else if (next_running && next_cycle >= 4'd6) begin
-            dac[4'd15 - next_cycle] <= cmp;
+            dac[4'd15 - next_cycle] <= cmp_i;
             if (next_cycle != LAST_CYCLE)
                 dac[4'd14 - next_cycle] <= 1'b1;
         end
     end
 
     // load the output word
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_i or negedge rst_n_i) begin
+        if (!rst_n_i) begin
             dout  <= '0;
             valid <= 1'b0;
         end else begin
@@ -91,18 +107,18 @@ module sar_logic (
     // drive the switch phases on the falling edge
     // The range decision is taken from rng itself at 0.5, because range_q
     // changes on that same edge.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk_i or negedge rst_n_i) begin
+        if (!rst_n_i) begin
             range_q <= 1'b0;
             trk     <= 1'b0;
             sel_hg  <= 1'b0;
             sel_lg  <= 1'b0;
         end else begin
             if (running && cycle == 4'd0)
-                range_q <= rng;
+                range_q <= rng_i;
             trk    <= running && cycle <= 4'd3;
-            sel_hg <= running && cycle <= 4'd3 && !(cycle == 4'd0 ? rng : range_q);
-            sel_lg <= running && cycle <= 4'd3 &&  (cycle == 4'd0 ? rng : range_q);
+            sel_hg <= running && cycle <= 4'd3 && !(cycle == 4'd0 ? rng_i : range_q);
+            sel_lg <= running && cycle <= 4'd3 &&  (cycle == 4'd0 ? rng_i : range_q);
         end
     end
 
@@ -110,13 +126,13 @@ module sar_logic (
     // Every analog-facing output must come straight from a register, and the
     // kit has no set flip-flop that synthesis maps to. ts is therefore the
     // Q_N pin of a reset flip-flop, placed here by hand, so it resets high.
-    assign clk_n     = !clk;
+    assign clk_n     = !clk_i;
     assign ts_n_next = running && cycle >= 4'd4 && cycle <= 4'd14;
 
     sg13g2_dfrbp_1 ts_reg (
         .CLK    (clk_n),
         .D      (ts_n_next),
-        .RESET_B(rst_n),
+        .RESET_B(rst_n_i),
         .Q      (ts_n),
         .Q_N    (ts)
     );
@@ -125,7 +141,7 @@ module sar_logic (
     // The kit's clock-gate cell passes its clock while the enable, caught in
     // the high phase of clk, is set. Its clock is the low phase of clk, forced
     // low in reset so that latch is low from the start of reset.
-    assign gate_clock = rst_n && !clk;
+    assign gate_clock = rst_n_i && !clk_i;
 
     sg13g2_lgcp_1 latch_gate (
         .CLK (gate_clock),

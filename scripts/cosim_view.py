@@ -12,10 +12,12 @@ VIEW = "sar_logic_cosim"
 DRIVER = "sg13g2_buf_2"
 INVERTED = {"ts"}
 
-# Inputs from the analog blocks carry every cell pin that they drive. The bench
-# inputs carry one cell of each kind that they drive: clk and rst_n each reach
-# every flip-flop, and that fanout as transistors made a frame 3.4 times slower.
-ANALOG_INPUTS = {"rng", "cmp"}
+# Every input carries every cell pin that it drives; the logic takes each input
+# through one kit buffer, so that is one cell an input. The word outputs leave
+# the macro at its pins, where no analog block sees their edges, so only the
+# outputs that drive the analog blocks get a kit driver as transistors; the
+# power bench has the whole logic as transistors, word drivers included.
+WORD_OUTPUTS = {"dout", "valid"}
 SUPPLY_PINS = {"VDD": "vddd", "VSS": "vss"}
 
 
@@ -28,8 +30,8 @@ def ports_by_direction(module):
     return inputs, outputs
 
 
-def input_loads(module, port, every=True):
-    """(cell type, pin) of every cell pin that one input bit drives, or of one of each kind."""
+def input_loads(module, port):
+    """(cell type, pin) of every cell pin that one input bit drives."""
     bit = module["ports"][port]["bits"][0]
     loads = []
     for name, cell in sorted(module["cells"].items()):
@@ -38,7 +40,7 @@ def input_loads(module, port, every=True):
                 loads.append((cell["type"], pin))
     if not loads:
         raise NetlistError(f"input {port} drives no cell")
-    return loads if every else sorted(set(loads))
+    return loads
 
 
 def bits(name, width):
@@ -99,7 +101,7 @@ def write_view(json_path, spice_path, top, vvp, wrapper, out_path):
     for name, width in inputs:
         if width != 1:
             raise NetlistError(f"input {name} is a vector; the loads are written for single bits")
-        loads = input_loads(module, name, every=name in ANALOG_INPUTS)
+        loads = input_loads(module, name)
         for number, (kind, pin) in enumerate(loads, start=1):
             if kind not in cell_ports:
                 raise NetlistError(f"{kind} is not in {spice_path}")
@@ -131,13 +133,14 @@ def write_view(json_path, spice_path, top, vvp, wrapper, out_path):
     # resets high leaves Icarus inverted and is inverted back on its node
     digital_out = [f"~d_{bit}" if bit in INVERTED else f"d_{bit}" for bit in output_bits]
     body.append("alogic [" + " ".join(f"d_{bit}" for bit in input_bits) + "] [" + " ".join(digital_out) + "] cosim_logic")
+    driven = [bit for name, width in outputs if name not in WORD_OUTPUTS for bit in bits(name, width)]
     body.append("aout [" + " ".join(f"d_{bit}" for bit in output_bits) + "] ["
-                + " ".join(f"a_{bit}" for bit in output_bits) + "] cosim_out")
+                + " ".join(f"a_{bit}" if bit in driven else bit for bit in output_bits) + "] cosim_out")
     body.append("")
 
-    # drive each output through a kit buffer from vddd
-    body.append(f"* output drivers, {DRIVER} from vddd")
-    for bit in output_bits:
+    # drive each analog-facing output through a kit buffer from vddd
+    body.append(f"* output drivers, {DRIVER} from vddd; the word pins take the bridge directly")
+    for bit in driven:
         nodes = []
         for cell_pin in cell_ports[DRIVER]:
             nodes.append({"X": bit, "A": f"a_{bit}"}.get(cell_pin, SUPPLY_PINS.get(cell_pin)))

@@ -54,15 +54,22 @@ def test_digital_pins_follow_the_verilog_ports(built):
     assert len(analog) == len(outputs) == 28
 
 
-def test_every_output_has_a_kit_driver_and_every_input_a_load(built):
-    print("buffers on the outputs, kit cells on the inputs")
+def test_every_output_has_a_driver_and_every_input_a_load(built):
+    print("kit buffers on the analog-facing outputs, the bridge on the word pins, one kit cell on each input")
     text = built.read_text()
+    _, bridged = device_lists(built, "aout")
+    inputs = ["clk", "rst_n", "start", "rng", "cmp"]
     for pin in subckt_ports(built, "sar_logic_cosim"):
         if pin in ("vddd", "vss"):
             continue
-        driven = re.search(rf"^xdrive_{pin} {pin} a_{pin} vddd vss sg13g2_buf_2$", text, re.M)
-        loaded = re.search(rf"^xload_{pin}_1 .* {pin} ", text, re.M)
-        assert driven or loaded, f"{pin} has neither a driver nor a load"
+        if pin in inputs:
+            loads = re.findall(rf"^xload_{pin}_\d+ .* {pin} .*$", text, re.M)
+            assert len(loads) == 1, f"{pin} should drive one kit cell, the logic's input buffer: {loads}"
+        elif pin.startswith("dout") or pin == "valid":
+            assert pin in bridged and f"xdrive_{pin} " not in text, f"{pin} should take the bridge directly"
+        else:
+            assert re.search(rf"^xdrive_{pin} {pin} a_{pin} vddd vss sg13g2_buf_2$", text, re.M), \
+                f"{pin} has no kit driver"
     vvp = re.search(r'sim_args=\["([^"]+)"\]', text).group(1)
     assert Path(vvp).is_absolute() and Path(vvp).is_file()
 
