@@ -147,15 +147,53 @@ from the bisection on a 0.06 mV grid.
 Front-end offset search
 -----------------------
 
-The front-end search (``frontend`` and the first step of ``levels_hg`` and
-``levels_lg``) bisects the input against a static DAC code in 310 ns
-transients. It runs at ``reltol=1e-5`` with a 1 ns largest step, as the
-whole-circuit decks do, in 8 steps over +-12 mV (0.094 mV). One of its
-transients took 22 CPU s at ``reltol=1e-4`` with a 0.2 ns step (the first
-setting), 15 s at ``1e-5`` with 1 ns and 32 s at ``1e-5`` with 0.2 ns, and the
-comparator output at the read-out time agreed within 6 uV between the three
-(build/dev, tt, one transient). A rerun of the whole search at a fifth of the
-step has not been made.
+The front end (sampler, DAC array at code 512 and comparator core) takes one
+decision per transient of 100 ns. It tracks from the operating point to
+40 ns, the top plate opens at 40 ns and the latch fires at 70 ns. The
+``frontend`` bench bisects the input at trim 16 in 8 steps over +-12 mV
+(0.094 mV). The levels benches first find the trim word: decisions at zero
+input at trim 0 and 31, then a bisection of the word for the flip, then the
+offsets of the two bracketing words in 7 steps over +-4 mV (0.0625 mV), the
+nearer one kept. Both run at ``reltol=1e-5`` with ``.tran 1n``.
+
+Tracking for 250 ns instead of 40 ns gave the same offset at trim 16 (0.9845
+mV on an earlier extraction, build/dev copies of the deck). The offset search
+at trim 16 was rerun on copies of the deck that ``signoff sim
+signoff/slaqo.toml levels_hg --corner tt`` wrote, extracted core, tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Offset at trim 16
+     - CPU seconds
+   * - ``.tran 1n``, ``reltol=1e-5`` (the bench)
+     - 0.047 mV
+     - about 70
+   * - ``.tran 1n``, ``reltol=1e-6``
+     - 0.047 mV
+     - about 115
+   * - ``.tran 0.2n``, ``reltol=1e-5``
+     - -0.234 mV
+     - about 105
+   * - ``.tran 0.05n``, ``reltol=1e-5``
+     - 0.047 mV
+     - about 155
+   * - ``.tran 0.04n``, ``reltol=1e-5``
+     - 0.047 mV
+     - about 220
+
+The bench setting agrees with a tenfold tighter ``reltol`` and with a
+twentieth and a twenty-fifth of the step. The run at a fifth of the step
+alone reads 0.28 mV lower: its first decision, at exactly zero input, went
+high where every other setting went low, and the rest of its search followed
+from there. So the trip point lies within about 0.3 mV of zero at trim 16
+and one setting out of five lands on the other side of it. The same run of
+the whole trim search at ``.tran 0.2n`` bracketed words 15 and 16 instead of
+16 and 17, and chose word 16 as the bench did (-0.22 against +1.03 mV, where
+the bench read +0.09 against -1.22 mV). The 0.28 mV shift is more than a
+tenth of the ``frontend_offset`` row (0.08 mV), and it is recorded here as
+found. The row reads 0.047 mV at tt, a tenth of its limit.
 
 Offset against a known answer
 -----------------------------

@@ -5,27 +5,35 @@ import re
 import pytest
 
 from slaqo.decks import LEAF_CELLS, BenchError, pwl, signoff_float, trim_sources
-from slaqo.levels import frontend_deck, main, nearest_word, parse_offsets, whole_deck
+from slaqo.levels import chosen_word, frontend_deck, main, parse_offsets, whole_deck
 
 
-def test_nearest_word_both_signs():
-    print("trim word from a straight-line fit, both signs of offset")
-    # offset falls 1 mV per trim word and crosses zero at 19.2
-    line = {word: 3.2 - 1.0 * (word - 16) for word in (8, 16, 24)}
-    assert nearest_word(line)[0] == 19
-    mirrored = {word: -value for word, value in line.items()}
-    assert nearest_word(mirrored)[0] == 19
-    # a rising offset crossing zero at 12.6
-    rising = {word: 0.85 * (word - 12.6) for word in (8, 16, 24)}
-    assert nearest_word(rising)[0] == 13
+def test_chosen_word_is_the_nearer_bracket():
+    print("trim word: the bracketing word whose offset is nearer zero")
+    text = "frontend bracket 16 17\nfrontend trim 16 offset_mv 0.969\nfrontend trim 17 offset_mv -0.3435\n"
+    word, offsets = chosen_word(text)
+    assert word == 17 and offsets == {16: 0.969, 17: -0.3435}
+    text = "frontend bracket 3 4\nfrontend trim 3 offset_mv -0.2\nfrontend trim 4 offset_mv 1.1\n"
+    assert chosen_word(text)[0] == 3
 
 
-def test_nearest_word_clamps_and_flat_fails():
-    print("out-of-range fit and a trim DAC that does nothing")
-    assert nearest_word({8: 30.0, 16: 22.0, 24: 14.0})[0] == 31
-    assert nearest_word({8: -14.0, 16: -22.0, 24: -30.0})[0] == 0
-    with pytest.raises(BenchError):
-        nearest_word({8: 1.0, 16: 1.0, 24: 1.0})
+def test_chosen_word_fails_without_a_flip_or_offsets():
+    print("no flip over the trim range, or a bracket without its offsets")
+    with pytest.raises(BenchError, match="out of reach"):
+        chosen_word("frontend no flip: decision 1 at trim 0 and 31\n")
+    with pytest.raises(BenchError, match="no bracketing"):
+        chosen_word("frontend trim 3 offset_mv -0.2\n")
+    with pytest.raises(BenchError, match="expected"):
+        chosen_word("frontend bracket 3 4\nfrontend trim 3 offset_mv -0.2\n")
+
+
+def test_trim_deck_bisects_the_word_then_measures_both_brackets():
+    print("trim search: both ends, a bisection of the word, then both bracketing offsets")
+    text = frontend_deck("hg", "h.spice", "n.spice", 1.2, 0.8)
+    assert text.count("tran 1n 100n") == 4
+    assert "while $high - $low > 1" in text and "foreach code $low $high" in text
+    offset = frontend_deck("hg", "h.spice", "n.spice", 1.2, 0.8, search="offset")
+    assert "set code = 16" in offset and "while $step < 8" in offset and "bracket" not in offset
 
 
 def test_parse_offsets_reads_every_word():
@@ -67,7 +75,7 @@ def test_decks_take_leaf_cells_from_the_netlist():
     assert includes == ["h.spice", "n.spice", "/root/cells/slaqo.spice", "/root/cells/slaqo_cosim.spice",
                         "/root/benches/sources.inc"]
     assert re.search(r"^\+ .* valid slaqo_cosim$", text, re.M)
-    includes = re.findall(r"^\.include (\S+)", frontend_deck("hg", [16], "h.spice", "n.spice", 1.2, 0.8), re.M)
+    includes = re.findall(r"^\.include (\S+)", frontend_deck("hg", "h.spice", "n.spice", 1.2, 0.8), re.M)
     assert includes == ["h.spice", "n.spice"]
     assert not any(f"cells/{cell}.spice" in text for cell in LEAF_CELLS)
 

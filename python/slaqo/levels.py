@@ -1,9 +1,10 @@
 """Six DC levels on one path after trim, analog blocks as transistors and the logic co-simulated.
 
 A front-end run (sampler, DAC array and comparator with a static DAC code)
-measures the channel offset at three trim words, the word nearest zero offset
-is taken from a straight-line fit and confirmed, and one whole-circuit
-transient then converts the pedestal and the six levels at that word.
+finds the trim word: decisions at zero channel offset input bisect the trim
+word, and the two words that bracket zero get their offsets measured, the
+nearer one kept. One whole-circuit transient then converts the pedestal and
+the six levels at that word.
 """
 
 import argparse
@@ -11,8 +12,6 @@ import os
 import re
 import sys
 from pathlib import Path
-
-import numpy as np
 
 from .decks import (
     FIRST_FRAME_NS,
@@ -33,13 +32,19 @@ from .frames import DOUT_BITS, read_words, sampling_instants, word_errors
 from .readout import CODES
 from .waveform import WaveformError, read_wrdata
 
-SEARCH_STEPS = 8
-SEARCH_SPAN_V = 0.024
 # decisions at reltol 1e-5 with the 1 ns largest step of the whole-circuit decks (doc/convergence.rst)
 FRONTEND_RELTOL = "1e-5"
 FRONTEND_CODE = 512
-TRIM_PROBES = (8, 16, 24)
-MIN_TRIM_STEP_MV = 0.05
+# offset at trim 16 (frontend bench): +-12 mV in 8 steps, 0.094 mV
+OFFSET_SPAN_V = 0.024
+OFFSET_STEPS = 8
+# offsets of the two bracketing words, each within a trim step (about 1.3 mV) of zero: +-4 mV in 7 steps
+BRACKET_SPAN_V = 0.008
+BRACKET_STEPS = 7
+# one decision: track to 40 ns, open the top plate, latch 30 ns later and read 29 ns after the edge
+TRACK_NS = 40
+LATCH_NS = 70
+DECISION_NS = 100
 
 # levels at code centres, (k + 0.5) LSB of 0.8 V
 PATHS = {
@@ -54,8 +59,49 @@ def level_volts(code, vref):
     return (code + 0.5) * vref / CODES
 
 
-def frontend_deck(path_name, trims, header, netlist, vdd, vref):
-    """Offset search at each trim word: vin against a static DAC code."""
+def decision_lines(vdd):
+    """One decision at trim word $code and input $vin; sets $dec to 1 (high) or 0."""
+    return [
+        "  foreach bit 0 1 2 3 4",
+        f"    let level = {vdd} * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))",
+        "    alter vtrim$bit dc = $&level",
+        "  end",
+        "  alter vin dc = $vin",
+        f"  tran 1n {DECISION_NS}n",
+        f"  let decision = v(cmp)[length(v(cmp)) - 1] gt {vdd / 2}",
+        "  set dec = 0",
+        "  if decision",
+        "    set dec = 1",
+        "  end",
+        "  destroy all",
+    ]
+
+
+def offset_search_lines(vdd, centre, span, steps):
+    """Bisection of the input at trim word $code; prints its offset from the DAC level."""
+    return [
+        f"  set lo = {centre - span / 2:.7g}",
+        f"  set hi = {centre + span / 2:.7g}",
+        "  set step = 0",
+        f"  while $step < {steps}",
+        "    let mid = ($lo + $hi) / 2",
+        '    set vin = "$&mid"',
+        *["  " + line for line in decision_lines(vdd)],
+        "    if $dec = 1",
+        "      set hi = $vin",
+        "    else",
+        "      set lo = $vin",
+        "    end",
+        "    let next = $step + 1",
+        '    set step = "$&next"',
+        "  end",
+        f"  let offset = 1e3 * (($lo + $hi) / 2 - {centre:.7g})",
+        '  echo "frontend trim $code offset_mv $&offset"',
+    ]
+
+
+def frontend_deck(path_name, header, netlist, vdd, vref, search="trim"):
+    """Front end against a static DAC code: the offset at trim 16, or the trim search."""
     centre = FRONTEND_CODE * vref / CODES
     select_hg = vdd if path_name == "hg" else 0.0
     dac = [(FRONTEND_CODE >> bit) & 1 for bit in range(9, -1, -1)]
@@ -82,13 +128,13 @@ def frontend_deck(path_name, trims, header, netlist, vdd, vref):
         lines += ["rhg vin vin_hg 0.1", "vlg vin_lg 0 dc 0.4"]
     else:
         lines += ["rlg vin vin_lg 0.1", f"vhg vin_hg 0 dc {vdd}"]
-    # phases through 50 ohm with 1 ns edges: track to 250 ns, latch at 280 ns
+    # phases through 50 ohm with 1 ns edges; the operating point starts the run settled in track
     phases = {
-        "sel_hg": f"pwl(0 {select_hg} 250n {select_hg} 251n 0)",
-        "sel_lg": f"pwl(0 {vdd - select_hg} 250n {vdd - select_hg} 251n 0)",
-        "trk": f"pwl(0 {vdd} 250n {vdd} 251n 0)",
-        "ts": f"pwl(0 {vdd} 250n {vdd} 251n 0)",
-        "latch": f"pwl(0 0 280n 0 281n {vdd})",
+        "sel_hg": f"pwl(0 {select_hg} {TRACK_NS}n {select_hg} {TRACK_NS + 1}n 0)",
+        "sel_lg": f"pwl(0 {vdd - select_hg} {TRACK_NS}n {vdd - select_hg} {TRACK_NS + 1}n 0)",
+        "trk": f"pwl(0 {vdd} {TRACK_NS}n {vdd} {TRACK_NS + 1}n 0)",
+        "ts": f"pwl(0 {vdd} {TRACK_NS}n {vdd} {TRACK_NS + 1}n 0)",
+        "latch": f"pwl(0 0 {LATCH_NS}n 0 {LATCH_NS + 1}n {vdd})",
     }
     for bit, level in zip(range(9, -1, -1), dac):
         phases[f"dac{bit}"] = f"dc {vdd * level}"
@@ -97,30 +143,32 @@ def frontend_deck(path_name, trims, header, netlist, vdd, vref):
     for bit in range(5):
         lines += [f"vtrim{bit} src_trim{bit} 0 dc 0", f"rtrim{bit} src_trim{bit} trim{bit} 50"]
     lines += [f".option method=gear reltol={FRONTEND_RELTOL}", ".control", "set num_threads=1", "save v(cmp)"]
-    for trim in trims:
-        for bit in range(5):
-            level = vdd if (trim >> bit) & 1 else 0.0
-            lines.append(f"alter vtrim{bit} dc = {level}")
-        lines += [
-            f"let lo = {centre - SEARCH_SPAN_V / 2}",
-            f"let hi = {centre + SEARCH_SPAN_V / 2}",
-            "let step = 0",
-            f"while step < {SEARCH_STEPS}",
-            "  let mid = (lo + hi) / 2",
-            "  alter vin dc = mid",
-            "  tran 1n 310n",
-            "  meas tran decision find v(cmp) at=305n",
-            f"  if decision > {vdd / 2}",
-            "    let hi = mid",
-            "  else",
-            "    let lo = mid",
-            "  end",
-            "  destroy all",
-            "  let step = step + 1",
-            "end",
-            f"let offset = 1e3 * ((lo + hi) / 2 - {centre})",
-            f'echo "frontend trim {trim} offset_mv $&offset"',
-        ]
+    if search == "offset":
+        lines += ["set code = 16", *offset_search_lines(vdd, centre, OFFSET_SPAN_V, OFFSET_STEPS)]
+    else:
+        # the decision at zero input flips once over the trim range; bisect the word for the flip
+        lines += [f"set vin = {centre:.7g}", "set code = 0", *decision_lines(vdd), "set dzero = $dec",
+                  "set code = 31", *decision_lines(vdd), "set dtop = $dec",
+                  "if $dzero = $dtop",
+                  '  echo "frontend no flip: decision $dzero at trim 0 and 31"',
+                  "else",
+                  "  set low = 0",
+                  "  set high = 31",
+                  "  while $high - $low > 1",
+                  "    let mid = floor(($low + $high) / 2)",
+                  '    set code = "$&mid"',
+                  *["  " + line for line in decision_lines(vdd)],
+                  "    if $dec = $dzero",
+                  "      set low = $code",
+                  "    else",
+                  "      set high = $code",
+                  "    end",
+                  "  end",
+                  '  echo "frontend bracket $low $high"',
+                  "  foreach code $low $high",
+                  *["  " + line for line in offset_search_lines(vdd, centre, BRACKET_SPAN_V, BRACKET_STEPS)],
+                  "  end",
+                  "end"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -166,14 +214,18 @@ def parse_offsets(output):
     return offsets
 
 
-def nearest_word(offsets):
-    """Trim word whose fitted offset is nearest zero, clamped to 0..31."""
-    words = np.array(sorted(offsets))
-    values = np.array([offsets[word] for word in words])
-    slope, intercept = np.polyfit(words, values, 1)
-    if abs(slope) < MIN_TRIM_STEP_MV:
-        raise BenchError(f"offset moves {slope:.3g} mV per trim word, the trim DAC does not act")
-    return int(np.clip(np.round(-intercept / slope), 0, 31)), slope
+def chosen_word(output):
+    """The bracketing word whose offset is nearer zero, with both offsets."""
+    if re.search(r"^frontend no flip", output, re.M):
+        raise BenchError("the decision at zero input does not flip over the trim range: the offset is out of reach")
+    bracket = re.search(r"^frontend bracket (\d+) (\d+)", output, re.M)
+    if not bracket:
+        raise BenchError("front end printed no bracketing trim words")
+    words = [int(bracket.group(1)), int(bracket.group(2))]
+    offsets = parse_offsets(output)
+    if sorted(offsets) != sorted(words):
+        raise BenchError(f"front end printed offsets for {sorted(offsets)}, expected {words}")
+    return min(words, key=lambda word: abs(offsets[word])), offsets
 
 
 def main(argv=None):
@@ -194,28 +246,20 @@ def main(argv=None):
     # systematic front-end offset at mid code on the high-gain path
     if args.path == "frontend":
         deck = folder / "frontend.sp"
-        deck.write_text(frontend_deck("hg", [16], header, netlist, vdd, vref))
+        deck.write_text(frontend_deck("hg", header, netlist, vdd, vref, search="offset"))
         offsets = parse_offsets(run_ngspice(deck, folder))
         if 16 not in offsets:
             raise BenchError("front end printed no offset")
         print(f"offset_mv = {offsets[16]:.4g}")
         return 0
 
-    # channel offset against trim word, front end only
-    print(f"levels {args.path}: front-end offset at trim words {TRIM_PROBES}", flush=True)
+    # trim word from the front end alone
+    print(f"levels {args.path}: trim search on the front end", flush=True)
     deck = folder / "frontend.sp"
-    deck.write_text(frontend_deck(args.path, TRIM_PROBES, header, netlist, vdd, vref))
-    offsets = parse_offsets(run_ngspice(deck, folder))
-    if sorted(offsets) != sorted(TRIM_PROBES):
-        raise BenchError(f"front end printed offsets for {sorted(offsets)}, expected {list(TRIM_PROBES)}")
-    word, slope = nearest_word(offsets)
-    for candidate in (word - 1, word, word + 1):
-        if 0 <= candidate <= 31 and candidate not in offsets:
-            deck.write_text(frontend_deck(args.path, [candidate], header, netlist, vdd, vref))
-            offsets.update(parse_offsets(run_ngspice(deck, folder)))
-    near = [candidate for candidate in (word - 1, word, word + 1) if candidate in offsets]
-    word = min(near, key=lambda candidate: abs(offsets[candidate]))
-    print(f"levels {args.path}: trim word {word}, step {abs(slope):.3f} mV", flush=True)
+    deck.write_text(frontend_deck(args.path, header, netlist, vdd, vref))
+    word, offsets = chosen_word(run_ngspice(deck, folder))
+    step = abs(max(offsets.values()) - min(offsets.values()))
+    print(f"levels {args.path}: trim word {word}, step {step:.3f} mV", flush=True)
 
     # pedestal and six levels at that word
     text, codes, end_ns = whole_deck(args.path, word, header, netlist, root, vdd, vref, args.step, args.reltol)
@@ -232,7 +276,6 @@ def main(argv=None):
 
     print(f"error_lsb = {max(errors[1:]):.4g}")
     print(f"pedestal_error_lsb = {errors[0]:.4g}")
-    print(f"offset_untrimmed_mv = {offsets[16]:.4g}")
     print(f"offset_trimmed_mv = {offsets[word]:.4g}")
     print(f"trim_word = {word}")
     return 0
