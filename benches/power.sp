@@ -19,7 +19,7 @@ vtrim1 src_trim1 0 dc 0
 vtrim0 src_trim0 0 dc 0
 
 .option method=gear reltol=1e-4 klu
-.tran 0.1n 2300n
+.tran 0.1n 1300n
 
 .control
 set num_threads=1
@@ -27,10 +27,10 @@ save i(vsupa) i(vsupd) i(vsref) v(valid) v(dout10) v(dout9) v(dout8) v(dout7) v(
 + v(dout3) v(dout2) v(dout1) v(dout0) v(src_hg) v(src_lg) v(src_th) v(xdut.ts)
 run
 
-* average over the first two frames; bias and vcm start settled from the operating point
-meas tran ia avg i(vsupa) from=250n to=2250n
-meas tran idd avg i(vsupd) from=250n to=2250n
-meas tran iref avg i(vsref) from=250n to=2250n
+* average over one frame; bias and vcm start settled from the operating point
+meas tran ia avg i(vsupa) from=250n to=1250n
+meas tran idd avg i(vsupd) from=250n to=1250n
+meas tran iref avg i(vsref) from=250n to=1250n
 let supply = -1e6 * (ia + idd)
 let vref_current = -1e6 * iref
 let digital = -1e6 * idd
