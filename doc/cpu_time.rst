@@ -9,7 +9,8 @@ KLU, ``xtrtol=7`` and one ngspice thread. It reports the CPU seconds of the
 ngspice child and fails when a frame takes more than 60 CPU seconds, the
 budget of the architecture's CPU row.
 
-Run on 2026-12-23 with ``make frame-time`` (analog blocks as schematics):
+Run on 2026-12-23 with ``make frame-time`` (analog blocks as schematics,
+the logic with one kit buffer on each input):
 
 .. list-table::
    :header-rows: 1
@@ -19,22 +20,23 @@ Run on 2026-12-23 with ``make frame-time`` (analog blocks as schematics):
      - Per simulated us
      - Budget
    * - tt
-     - 235.5
-     - 181
+     - 113.6
+     - 87
      - 60, missed
    * - ss_cold
-     - 280.5
-     - 216
+     - 160.9
+     - 124
      - 60, missed
 
-The target therefore fails, as it must until a frame fits the budget.
-``make convert INPUTS="0.1 0.45 0.78"`` (3.3 us at tt) took about 650 s on
-the same day and read 127, 575 and 997 (LG) against 128, 576 and 998.
+The target therefore fails, as it must until a frame fits the budget. The
+attempts to bring it down, and why the faster settings are not used, are in
+``doc/failures/frame-cpu-time.rst``. Before the input buffers the same
+target read 235.5 s at tt and 280.5 s at ss_cold.
 
-Other runs at tt
-----------------
+Earlier runs at tt
+------------------
 
-These runs were timed with ``time`` on copies of the frame deck and of the
+These runs, with the logic before its input buffers, were timed with ``time`` on copies of the frame deck and of the
 convert deck in a scratch folder, the analog blocks as schematics.
 
 .. list-table::
@@ -81,28 +83,22 @@ The machine ran other simulations on every core during these runs, so the
 figures are higher than on an idle machine and vary by some 20 % from run to
 run.
 
-What follows from it
---------------------
+Where the time goes now
+-----------------------
 
-- With the logic co-simulated a whole-circuit microsecond costs about a
-  fifth of what it costs with the logic as transistors, and the convert bench
-  (6.3 us) takes about 20 CPU minutes a corner at tt. With the comparator
-  core extracted from its layout, ``signoff sim signoff/slaqo.toml convert
-  --corner tt`` took 22.4 minutes and gave the same six words (settle_mv
-  0.1023).
-- A frame still takes four to five times the 60 CPU seconds of the budget.
-  Most of the cost is now the analog blocks and the kit cells at the logic's
-  pins. Every PSP transistor is evaluated at every time point, and the 28
-  output buffers (112 transistors) and the input loads (198, most of them in
-  four flip-flops on ``clk``, ``rst_n`` and ``start``) come close to the 358
-  transistors of the analog part. The gear integration at ``reltol=1e-5``
-  takes about 300 time points in every conversion cycle, most of them at the
-  two clock edges.
-- ``signoff sim signoff/slaqo.toml levels_hg --corner tt`` took 42 minutes,
-  about 21 in the front-end offset searches (55 transients of 310 ns with the
-  extracted core) and 21 in the whole-circuit transient. With six levels runs
-  and three convert runs the whole-circuit benches alone need over 300 CPU
-  minutes, so CI cannot fit 30 minutes on 8 cores yet.
+- The logic takes each input through one kit buffer, and the word pins take
+  the bridge alone (``doc/logic_views.rst``). That left 442 PSP transistors
+  in a frame, 84 of them at the logic's pins, and loading their equations
+  is about nine tenths of the CPU time. Three quarters of the time points
+  fall within 3 ns after a clock edge.
+- The levels benches find the trim word with 21 front-end decisions of
+  100 ns (about 70 CPU s at tt) instead of 55 searches of 310 ns (about
+  21 minutes). ``signoff sim signoff/slaqo.toml levels_hg --corner tt`` then
+  spent 834 s in its 7.3 us whole-circuit transient, extracted core, and read
+  1 LSB.
+- The power bench converts one frame with the logic as transistors
+  (``.tran 0.1n``). ``signoff sim signoff/slaqo.toml power --corner tt`` took
+  15 minutes and read 73.8 uA with its word right.
 - ``reltol=1e-4`` halves the cost and gave the same six words as
   ``reltol=1e-5`` (``doc/convergence.rst``), but the decisions of the
   comparator core were not converged at ``reltol=1e-4`` on the core bench, so
