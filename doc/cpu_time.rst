@@ -33,6 +33,10 @@ attempts to bring it down, and why the faster settings are not used, are in
 ``doc/failures/frame-cpu-time.rst``. Before the input buffers the same
 target read 235.5 s at tt and 280.5 s at ss_cold.
 
+``make convert INPUTS="0.1 0.45 0.78"`` (3.3 us at tt) took 344 CPU seconds
+on the same day, against the two minutes aimed at, and read 128, 576 and 998
+(LG), each its ideal code.
+
 Earlier runs at tt
 ------------------
 

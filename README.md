@@ -83,8 +83,8 @@ crossing corners are recorded in `doc/crossings.rst`, every row met there.
 ## Commands
 
 Convert a few inputs on the whole circuit at typical and print the words
-(about 11 CPU minutes for three inputs, measured on a loaded machine; the
-two minutes aimed at are not met, see `doc/cpu_time.rst`):
+(344 CPU seconds for three inputs on 2026-12-23; the two minutes aimed at are
+not met, see `doc/cpu_time.rst`):
 
     make convert INPUTS="0.1 0.45 0.78"
 
