@@ -1,6 +1,7 @@
 """Deck text and trim-word choice of the levels benches."""
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -29,10 +30,10 @@ def test_chosen_word_fails_without_a_flip_or_offsets():
 
 def test_trim_deck_bisects_the_word_then_measures_both_brackets():
     print("trim search: both ends, a bisection of the word, then both bracketing offsets")
-    text = frontend_deck("hg", "h.spice", "n.spice", 1.2, 0.8)
+    text = frontend_deck("hg", "h.spice", "n.spice", "/root", 1.2, 0.8)
     assert text.count("tran 1n 100n") == 4
     assert "while $high - $low > 1" in text and "foreach code $low $high" in text
-    offset = frontend_deck("hg", "h.spice", "n.spice", 1.2, 0.8, search="offset")
+    offset = frontend_deck("hg", "h.spice", "n.spice", "/root", 1.2, 0.8, search="offset")
     assert "set code = 16" in offset and "while $step < 8" in offset and "bracket" not in offset
 
 
@@ -75,8 +76,8 @@ def test_decks_take_leaf_cells_from_the_netlist():
     assert includes == ["h.spice", "n.spice", "/root/cells/slaqo.spice", "/root/cells/slaqo_cosim.spice",
                         "/root/benches/sources.inc"]
     assert re.search(r"^\+ .* valid slaqo_cosim$", text, re.M)
-    includes = re.findall(r"^\.include (\S+)", frontend_deck("hg", "h.spice", "n.spice", 1.2, 0.8), re.M)
-    assert includes == ["h.spice", "n.spice"]
+    includes = re.findall(r"^\.include (\S+)", frontend_deck("hg", "h.spice", "n.spice", "/root", 1.2, 0.8), re.M)
+    assert includes == ["h.spice", "n.spice", "/root/cells/slaqo.spice"]
     assert not any(f"cells/{cell}.spice" in text for cell in LEAF_CELLS)
 
 
@@ -94,3 +95,17 @@ def test_signoff_numbers_must_be_set(monkeypatch, tmp_path):
     with pytest.raises(BenchError, match="SIGNOFF_VREF is not set"):
         main(["hg"])
     assert not (tmp_path / "frontend.sp").exists()
+
+
+def test_front_end_places_the_analog_part_first():
+    print("the front end draws its mismatch in the whole-circuit order: slaqo_analog before any device")
+    text = frontend_deck("lg", "h.spice", "n.spice", "/root", 1.2, 0.8)
+    devices = [line for line in text.splitlines() if line and line[0].isalpha()]
+    assert devices[0].startswith("xanalog ") and "slaqo_analog" in text.split("xanalog ")[1].split("\n+")[1]
+    assert sum(line.startswith("x") for line in devices) == 1
+    whole, _, _ = whole_deck("lg", 16, "h.spice", "n.spice", "/root", 1.2, 0.8)
+    first = next(line for line in whole.splitlines() if line and line[0].isalpha())
+    assert first.startswith("xdut ")
+    cosim = (Path(__file__).resolve().parents[1] / "cells/slaqo_cosim.spice").read_text()
+    body = [line for line in cosim.splitlines() if line and line[0].isalpha()]
+    assert body[0].startswith("xanalog ")

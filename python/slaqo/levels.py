@@ -100,7 +100,7 @@ def offset_search_lines(vdd, centre, span, steps):
     ]
 
 
-def frontend_deck(path_name, header, netlist, vdd, vref, search="trim"):
+def frontend_deck(path_name, header, netlist, root, vdd, vref, search="trim"):
     """Front end against a static DAC code: the offset at trim 16, or the trim search."""
     centre = FRONTEND_CODE * vref / CODES
     select_hg = vdd if path_name == "hg" else 0.0
@@ -109,20 +109,22 @@ def frontend_deck(path_name, header, netlist, vdd, vref, search="trim"):
         "* Slaqo front-end offset search",
         f".include {header}",
         f".include {netlist}",
+        f".include {root}/cells/slaqo.spice",
+        "",
+        "* analog part first, so that its devices draw the mismatch that they draw in the whole-circuit decks",
+        "xanalog vdda 0 vref vin_hg vin_lg vthresh trim4 trim3 trim2 trim1 trim0",
+        "+ rng_clk rng cmp latch sel_hg sel_lg trk ts dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 slaqo_analog",
+        "",
         f"vsupa vdda 0 dc {vdd}",
         f"vsref src_vref 0 dc {vref}",
         "rsref src_vref vref_l 50",
         "lsref vref_l vref 2n",
         f"vin src_in 0 dc {centre}",
         "rsin src_in vin 1k",
-        "xsamp vin_hg vin_lg sel_hg sel_lg trk ts dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0",
-        "+ top ref b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd vcm vref vdda 0 sampler",
-        "xdac top ref b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd 0 capdac",
-        "xcore ref top latch trim4 trim3 trim2 trim1 trim0 vbp vbn vref trim_gate trim_gate cmp cmpb vdda 0 comparator",
-        "xbias vbp vbn vref vdda 0 bias",
-        "xvcm vcm vref vdda 0 vcm",
-        "xdecap vref 0 decap",
-        "ccmp cmp 0 6f",
+        f"vth vthresh 0 dc {PATHS[path_name]['threshold']}",
+        "vrclk rng_clk 0 dc 0",
+        "* gate of the logic's input buffer",
+        "ccmp cmp 0 2f",
     ]
     if path_name == "hg":
         lines += ["rhg vin vin_hg 0.1", "vlg vin_lg 0 dc 0.4"]
@@ -246,7 +248,7 @@ def main(argv=None):
     # systematic front-end offset at mid code on the high-gain path
     if args.path == "frontend":
         deck = folder / "frontend.sp"
-        deck.write_text(frontend_deck("hg", header, netlist, vdd, vref, search="offset"))
+        deck.write_text(frontend_deck("hg", header, netlist, root, vdd, vref, search="offset"))
         offsets = parse_offsets(run_ngspice(deck, folder))
         if 16 not in offsets:
             raise BenchError("front end printed no offset")
@@ -256,7 +258,7 @@ def main(argv=None):
     # trim word from the front end alone
     print(f"levels {args.path}: trim search on the front end", flush=True)
     deck = folder / "frontend.sp"
-    deck.write_text(frontend_deck(args.path, header, netlist, vdd, vref))
+    deck.write_text(frontend_deck(args.path, header, netlist, root, vdd, vref))
     word, offsets = chosen_word(run_ngspice(deck, folder))
     step = abs(max(offsets.values()) - min(offsets.values()))
     print(f"levels {args.path}: trim word {word}, step {step:.3f} mV", flush=True)
