@@ -147,8 +147,8 @@ from the bisection on a 0.06 mV grid.
 Front-end offset search
 -----------------------
 
-The front end (sampler, DAC array at code 512 and comparator core) takes one
-decision per transient of 100 ns. It tracks from the operating point to
+The front end (the analog part with the DAC at code 512, the logic's pins
+driven by bench sources) takes one decision per transient of 100 ns. It tracks from the operating point to
 40 ns, the top plate opens at 40 ns and the latch fires at 70 ns. The
 ``frontend`` bench bisects the input at trim 16 in 8 steps over +-12 mV
 (0.094 mV). The levels benches first find the trim word: decisions at zero
@@ -159,7 +159,9 @@ nearer one kept. Both run at ``reltol=1e-5`` with ``.tran 1n``.
 Tracking for 250 ns instead of 40 ns gave the same offset at trim 16 (0.9845
 mV on an earlier extraction, build/dev copies of the deck). The offset search
 at trim 16 was rerun on copies of the deck that ``signoff sim
-signoff/slaqo.toml levels_hg --corner tt`` wrote, extracted core, tt:
+signoff/slaqo.toml levels_hg --corner tt`` wrote, extracted core, tt, before
+the front end held the whole analog part (``doc/failures/levels-mismatch-order.rst``;
+the frontend bench read 0.047 mV after that change too):
 
 .. list-table::
    :header-rows: 1

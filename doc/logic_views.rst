@@ -36,7 +36,8 @@ The command benches ``levels_hg``, ``levels_lg`` and ``frontend`` list every
 block that they simulate in their ``cell`` key and never include a leaf cell's
 own file. The levels decks include ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``,
 ``cells/slaqo.spice``, ``cells/slaqo_cosim.spice`` and
-``benches/sources.inc``, and the front-end deck only the first two. In
+``benches/sources.inc``, and the front-end deck the first three, with the
+analog part driven by bench sources in place of the logic. In
 ``signoff sim signoff/slaqo.toml levels_hg --corner tt`` the netlist held all
 eight listed cells, the comparator core as the extraction of its layout.
 
