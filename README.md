@@ -44,41 +44,42 @@ bench measurements.
 
 ## Results
 
-The landed main before this work (commit f06c4eb) passed its clean-clone CI
-run in 6191 s (103 minutes, output not kept). The figures below come from the
-runs named beside them, all on 2026-12-23. "Extracted" means the drawn core's
-C-only extraction with every other block as its schematic; "CI run" is the
-clean-clone `.ci/run` at commit e1ab72f, made before two later fixes (the bias
-line's decoupling capacitor and the reference switch's width). It passed the
-logic synthesis, pytest, the logic bench and `signoff run
-signoff/comparator.toml` (SIGNOFF PASS), and was stopped by hand after
-64 minutes, during the levels benches of `signoff/slaqo.toml`, because the
-session could not wait for it and it no longer tested the final state. No
-clean-clone run of the final commit has been made. Unmet rows and unbuilt parts are listed in `signoff/pending`.
+The clean-clone `.ci/run` of commit 3852a1f, on 2026-12-23, passed in 4921 s
+(82 minutes on 8 cores, with two other simulations on the machine), against
+the 30 minutes aimed at (`doc/failures/ci-time.rst`). It synthesised the
+logic, passed pytest (116 tests) and the logic bench, and ended SIGNOFF PASS
+on `signoff/comparator.toml` and SIGNOFF OPEN on `signoff/slaqo.toml`, with
+every failing item on the pending list. The landed main before it (commit
+0d357b8) passed its clean-clone run in 5126 s. Every figure below comes from
+the 3852a1f run unless its row names another. "Extracted" means the drawn
+core's C-only extraction with every other block as its schematic. Unmet rows
+and unbuilt parts are listed in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist, run |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| convert_typical, convert_corners | at most 3 LSB | 1 LSB | | 2 LSB | extracted, CI run |
-| levels_hg, levels_lg (six levels after trim) | at most 3 LSB | 1, 1 | | 1, pending | extracted, CI run (ss_cold had not finished) |
-| settling (own row) | at most 0.1 mV | 0.102 mV before the fix | 0.0063 mV | 0.109 mV before the fix | extracted; tt and ff_hot from the CI run before the bias decoupling (`doc/failures/settling-drift.rst`), ss_cold from `signoff sim` of convert with it (1 LSB there) |
-| path_select (20 samples, vthresh 0.5 and 0.75) | within 20 mV | worst -8.59 mV over all corners | | | range_latch, CI run |
-| offset_trimmed (20 samples) | within 1.2 mV | within 0.23 mV (5 samples, first layout) | within 0.77 mV | within 0.92 mV | extracted, `signoff sim` (ss_cold on the final design, ff_hot before the bias decoupling) |
-| offset_untrimmed (printed) | | 3.5 to 6.3 mV (first layout) | -1.1 to 1.4 mV | -3.0 to 2.7 mV | extracted, `signoff sim` |
-| comparator_noise (85 C, estimate) | at most 0.3 mV | 0.215 mV | 0.215 mV | 0.223 mV | extracted, `signoff sim` |
-| loop_stability | at least 45 degrees | 66.6 | 63.4 | 70.5 | extracted, `signoff sim` |
-| latch_decision (stretch) | at most 8 ns | | 2.79 ns | | extracted, `signoff sim` |
-| bias_startup (ramps of 1 and 100 us) | at most 5 us | 0 | 0.86 us | 0.33 us | schematic, `signoff sim` |
-| mux_on_resistance (own row) | at most 2 kohm | 0.45 | 1.49 | 0.30 | schematic, `signoff sim` |
-| top_switch_on_resistance (own row) | at most 2 kohm | 0.35 | 0.38 | 0.36 | schematic, `signoff sim` |
-| bit9_time_constant (own row) | at most 6 ns | 1.87 | 4.21 | 1.15 | schematic, `signoff sim` |
-| frontend_offset (own row, trim 16) | within 0.8 mV | +0.05 mV | -0.14 mV | +0.33 mV | extracted, `signoff sim` of frontend with the reference switch at 2.1 um (2.4 um gave +0.89 and +1.45 mV at tt and ff_hot) |
-| preamp_gain (core alone) | 5 to 8 | 6.05 | 6.10 | 5.44 | extracted, `signoff run signoff/comparator.toml` (SIGNOFF PASS) |
-| supply_current | at most 150 uA | | 41.3 uA | | transistors, `make power-corners` (the row itself is at tt) |
+| convert_typical, convert_corners | at most 3 LSB | 0 LSB | 0 LSB | 1 LSB | extracted |
+| levels_hg, levels_lg (six levels after trim) | at most 3 LSB | 1, 1 | 1, 1 | 1, 1 | extracted |
+| settling (own row) | at most 0.1 mV | 0.0047 mV | 0.0064 mV | 0.0108 mV | extracted |
+| path_select (20 samples, vthresh 0.5 and 0.75) | within 20 mV | -7.09 to 4.47 mV | -8.59 to 2.72 mV | -5.59 to 5.34 mV | range_latch |
+| offset_trimmed (20 samples) | within 1.2 mV | -0.48 to 0.45 mV | -0.77 to 0.77 mV | -0.42 to 0.61 mV | extracted |
+| offset_untrimmed (printed) | | -1.09 to 1.72 mV | -1.09 to 1.41 mV | -1.41 to 2.66 mV | extracted |
+| comparator_noise (85 C, estimate) | at most 0.3 mV | 0.215 mV | 0.215 mV | 0.223 mV | extracted |
+| loop_stability | at least 45 degrees | 66.6 | 63.4 | 70.5 | extracted |
+| latch_decision (stretch) | at most 8 ns | | 2.79 ns | | extracted |
+| bias_startup (ramps of 1 and 100 us) | at most 5 us | 0 | 0.86 us | 0.33 us | schematic |
+| mux_on_resistance (own row) | at most 2 kohm | 0.45 | 1.49 | 0.30 | schematic |
+| top_switch_on_resistance (own row) | at most 2 kohm | 0.35 | 0.38 | 0.36 | schematic |
+| bit9_time_constant (own row) | at most 6 ns | 1.87 | 4.21 | 1.15 | schematic |
+| frontend_offset (own row, trim 16) | within 0.8 mV | +0.047 mV | -0.14 mV | +0.33 mV | extracted |
+| preamp_gain (core alone) | 5 to 8 | 6.05 | 6.10 | 5.44 | extracted, `signoff run signoff/comparator.toml` |
+| supply_current | at most 150 uA | 73.8 uA | | | transistors, logic included |
 | model, dnl, missing codes, sndr, trim conversions, logic bench, flow | | | | | not built |
 
 The drawn core passes DRC and LVS (155 devices, 17 ports) in `signoff run
-signoff/comparator.toml`, which also catches its planted layout fault. The
-crossing corners are recorded in `doc/crossings.rst`, every row met there.
+signoff/comparator.toml`, which also catches its planted layout fault, and
+the planted reference-switch fault fails the frontend_offset row as it must.
+The crossing corners are recorded in `doc/crossings.rst`, every row met
+there, and the power runs at ss_cold and ff_hot in `doc/logic_views.rst`.
 
 ## Commands
 
@@ -100,7 +101,7 @@ Runs outside CI, each recorded in `doc/`:
 | `make frame-time` | one whole-circuit frame at tt and ss_cold | `doc/cpu_time.rst` |
 | `make power-corners` | the power deck, logic as transistors, at ss_cold and ff_hot | `doc/logic_views.rst` |
 | `make crossings` | each block's shortest bench at the three crossing corners | `doc/crossings.rst` |
-| `make levels-mismatch` | pedestal and six levels after trim on five mismatch samples at ss_cold and ff_hot | not run yet (`signoff/pending`) |
+| `make levels-mismatch` | pedestal and six levels after trim on five mismatch samples at ss_cold and ff_hot | not run whole yet (`signoff/pending`) |
 | `make layout-picture` | the layout picture in `doc/` | |
 
 ## Sign-off
