@@ -154,7 +154,8 @@ was reviewed in the same way.
        netlist in Icarus through d_cosim, with kit cells as transistors at its
        pins. The power bench keeps the logic as transistors.
      - ``make frame-time`` (``doc/cpu_time.rst``), the six convert frames in
-       both logic views (``doc/logic_views.rst``) and the CI time in the README.
+       both logic views (``doc/logic_views.rst``) and the CI time in the README
+       (82 minutes in the run of 3852a1f, ``doc/failures/ci-time.rst``).
    * - C2
      - Comparator decisions were set by the solver: at ``reltol=1e-3`` a
        1.2 mV band of wrong decisions, at ``1e-4`` one wrong decision 0.25 mV
@@ -220,5 +221,8 @@ was reviewed in the same way.
      - minor
      - ``make levels-mismatch`` converts the pedestal and six levels after
        trim on five mismatch samples at ss_cold and ff_hot, outside CI.
-     - Not run yet: the target's 20 levels runs take about 40 CPU minutes
-       each, and the run is listed in ``signoff/pending``.
+     - Not run whole yet: its 20 levels runs take about 20 CPU minutes each.
+       Its first part, levels_hg at ss_cold, found that the front end drew
+       other mismatch than the whole circuit
+       (``doc/failures/levels-mismatch-order.rst``). The run is listed in
+       ``signoff/pending``.
