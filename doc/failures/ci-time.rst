@@ -52,5 +52,6 @@ whose row comes late in the specification, runs alone at the end.
 What is left
 ------------
 The row stays in ``signoff/pending``. The next steps are the offset bench
-with several decisions to a transient (a first cut was made in this session
-and not yet run through CI) and a shorter power run.
+with several decisions to a transient, whose first cut took 83 instead of
+136 CPU s a sample at tt and is not yet through CI
+(``doc/failures/comparator-memory.rst``), and a shorter power run.

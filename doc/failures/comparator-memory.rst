@@ -1,0 +1,61 @@
+Comparator trip point follows the held decision
+===============================================
+
+What was seen
+-------------
+A first cut of a faster offset bench, which takes many decisions in one
+transient, read offsets 0.09 to 0.13 mV away from the landed bench on three
+of five samples at tt. Both benches found the same trim word on four of the
+five samples and the same untrimmed offset on all five.
+
+What was run
+------------
+Copies of the offset deck on the extracted core, in build/dev (not
+committed), on 2026-12-23. Each trip point was searched with the comparator's
+output latch holding a known decision, set by a decision at +-5 mV in the
+cycle before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt sample
+     - Trip point after a 0
+     - Trip point after a 1
+   * - 1 (code 17)
+     - -0.570 mV
+     - -0.398 mV
+   * - 2
+     - -0.367 mV
+     - -0.195 mV
+   * - 3
+     - -0.180 mV
+     - 0.055 mV
+   * - 4
+     - -0.352 mV
+     - -0.117 mV
+   * - 5
+     - -0.461 mV
+     - -0.242 mV
+
+Over 20 samples at each corner the trip point after a 1 was higher than after
+a 0 on every sample, by 0.16 to 0.28 mV at tt, 0.09 to 0.22 mV at ss_cold and
+0.22 to 0.31 mV at ff_hot. The gap was the same with clock periods of 20, 60
+and 300 ns, so it is not a decaying kickback. It has not been traced to a
+device. Every trip point of the 60 samples stayed within 0.92 mV, inside the
+1.2 mV of offset_trimmed.
+
+Cause
+-----
+The landed offset bench sets the output latch with one decision at the
+input under test and then takes its decision. Its figure is therefore the
+trip point of whichever state that first decision left, which is one of the
+two above, and not a defined one.
+
+What is left
+------------
+The first-cut bench searches both trip points and reports their mean, and it
+takes 83 CPU s a sample at tt against 136 s. It is kept in build/dev and has
+not been through CI, so ``benches/offset.sp`` is unchanged, and the item is
+listed in ``signoff/pending``. In a conversion every decision's trip point
+moves with the previous bit's decision by the same amount, which is a
+quarter to two fifths of an LSB.
