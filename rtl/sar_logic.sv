@@ -22,7 +22,7 @@ module sar_logic (
     // enter through one kit buffer each
     // The comparator and the range latch then drive one known gate whatever
     // synthesis makes of the fanout, and the clock enters its tree at one cell
-    // (buf_4: the clock reaches about 25 flip-flops and the clock gate).
+    // (buf_4: the clock reaches 36 flip-flops and the clock gate).
     logic clk_i;
     logic rst_n_i;
     logic start_i;

@@ -1,9 +1,9 @@
 """Six DC levels on one path after trim, analog blocks as transistors and the logic co-simulated.
 
-A front-end run (sampler, DAC array and comparator with a static DAC code)
-finds the trim word: decisions at zero channel offset input bisect the trim
-word, and the two words that bracket zero get their offsets measured, the
-nearer one kept. One whole-circuit transient then converts the pedestal and
+A front-end run (the analog part with a static DAC code and bench sources in
+place of the logic) finds the trim word: decisions at zero input bisect the
+word for the flip, and of the two words that bracket zero the one with the
+smaller measured offset is kept. One whole-circuit transient then converts the pedestal and
 the six levels at that word.
 """
 
