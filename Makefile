@@ -117,12 +117,11 @@ crossings:
 
 # convert the pedestal and six levels after trim on five mismatch samples at ss_cold and ff_hot, outside CI
 .PHONY: levels-mismatch
+LEVELS_JOBS ?= 8
 levels-mismatch: logic layout
 	mkdir -p build/levels-mismatch
-	for corner in ss_cold ff_hot; do \
-	    for bench in levels_hg levels_lg; do \
-	        echo "levels-mismatch: signoff sim $$bench at $$corner, 5 samples"; \
-	        signoff sim signoff/slaqo.toml $$bench --corner $$corner --samples 5 2>&1 \
-	            | tee build/levels-mismatch/$$bench-$$corner.log || exit 1; \
-	    done; \
-	done
+	echo "levels-mismatch: levels_hg and levels_lg at ss_cold and ff_hot, 5 samples, $(LEVELS_JOBS) cores"
+	{ signoff sim signoff/slaqo.toml levels_hg levels_lg --corner ss_cold,ff_hot --samples 5 \
+	    -j $(LEVELS_JOBS) --out build/levels-mismatch/signoff; echo $$? > build/levels-mismatch/status; } 2>&1 \
+	    | tee build/levels-mismatch/levels.log
+	exit $$(cat build/levels-mismatch/status)
