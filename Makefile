@@ -89,6 +89,11 @@ signoff: logic
 # the whole test suite, as CI runs it
 test: logic pytest logic-test signoff
 
+# route the conversion logic through the kit's OpenROAD flow and print its slack and routing violations
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
+
 # time one co-simulated whole-circuit frame at tt and ss_cold; a frame may take 60 CPU seconds
 frame-time: logic
 	$(PYTHON) -m slaqo.frametime --corners tt ss_cold --max-cpu 60 --out build/frame-time

@@ -13,7 +13,8 @@ Comparator input-referred noise (estimate)
 * only adds to it. Both are an estimate, not a transient noise run; input_mv is
 * their root sum of squares.
 
-.param vcm=0.4
+* not named vcm: with the vcm cell in the same netlist, ngspice reads no .param of that name
+.param vcm_level=0.4
 
 vsupply supply 0 {vdd}
 rsupply supply vdda 1
@@ -27,9 +28,9 @@ ccmp cmp 0 8f
 ccmpb cmpb 0 4f
 
 * differential input, ac 1 V on the positive side only
-vinp inpsrc 0 dc {vcm} ac 1
+vinp inpsrc 0 dc {vcm_level} ac 1
 rinp inpsrc inp 1k
-vinn innsrc 0 dc {vcm}
+vinn innsrc 0 dc {vcm_level}
 rinn innsrc inn 1k
 
 vclock latch 0 0

@@ -6,35 +6,29 @@ from pathlib import Path
 import pytest
 
 from slaqo.decks import LEAF_CELLS, BenchError, pwl, signoff_float, trim_sources
-from slaqo.levels import chosen_word, frontend_deck, main, parse_offsets, whole_deck
+from slaqo.frontend import frontend_deck, parse_offsets
+from slaqo.levels import main, model_errors, whole_deck
+from slaqo.readout import Word
 
 
-def test_chosen_word_is_the_nearer_bracket():
-    print("trim word: the bracketing word whose offset is nearer zero")
-    text = "frontend bracket 16 17\nfrontend trim 16 offset_mv 0.969\nfrontend trim 17 offset_mv -0.3435\n"
-    word, offsets = chosen_word(text)
-    assert word == 17 and offsets == {16: 0.969, 17: -0.3435}
-    text = "frontend bracket 3 4\nfrontend trim 3 offset_mv -0.2\nfrontend trim 4 offset_mv 1.1\n"
-    assert chosen_word(text)[0] == 3
+def test_table_deck_measures_the_superposition_words():
+    print("trim table: offsets at 16, 17, 18, 20, 24 and 0, 9 steps each")
+    text = frontend_deck("hg", "h.spice", "n.spice", "/root", 1.2, 0.8, search="table")
+    assert "foreach code 16 17 18 20 24 0" in text and "while $step < 9" in text
+    offset = frontend_deck("hg", "h.spice", "n.spice", "/root", 1.2, 0.8)
+    assert "set code = 16" in offset and "while $step < 8" in offset and "foreach code" not in offset
+    with pytest.raises(ValueError, match="not offset or table"):
+        frontend_deck("hg", "h.spice", "n.spice", "/root", 1.2, 0.8, search="trim")
 
 
-def test_chosen_word_fails_without_a_flip_or_offsets():
-    print("no flip over the trim range, or a bracket without its offsets")
-    with pytest.raises(BenchError, match="out of reach"):
-        chosen_word("frontend no flip: decision 1 at trim 0 and 31\n")
-    with pytest.raises(BenchError, match="no bracketing"):
-        chosen_word("frontend trim 3 offset_mv -0.2\n")
-    with pytest.raises(BenchError, match="expected"):
-        chosen_word("frontend bracket 3 4\nfrontend trim 3 offset_mv -0.2\n")
-
-
-def test_trim_deck_bisects_the_word_then_measures_both_brackets():
-    print("trim search: both ends, a bisection of the word, then both bracketing offsets")
-    text = frontend_deck("hg", "h.spice", "n.spice", "/root", 1.2, 0.8)
-    assert text.count("tran 1n 100n") == 4
-    assert "while $high - $low > 1" in text and "foreach code $low $high" in text
-    offset = frontend_deck("hg", "h.spice", "n.spice", "/root", 1.2, 0.8, search="offset")
-    assert "set code = 16" in offset and "while $step < 8" in offset and "bracket" not in offset
+def test_model_errors_count_codes_and_flags():
+    print("model against transistors: code difference, a wrong flag is 1024")
+    transistor = [(0.0, 0, 40), (1.0, 0, 65), (2.0, 1, 100)]
+    model = [Word(0, 41), Word(0, 62), Word(1, 100)]
+    assert model_errors(transistor, model) == [1, 3, 0]
+    assert model_errors(transistor, [Word(0, 41), Word(0, 62), Word(0, 100)])[2] == 1024
+    with pytest.raises(BenchError, match="2 model words"):
+        model_errors(transistor, model[:2])
 
 
 def test_parse_offsets_reads_every_word():

@@ -40,6 +40,19 @@ def signoff_float(name):
         raise BenchError(f"environment variable {name} is {text!r}, not a number") from None
 
 
+def signoff_seed():
+    """The mismatch sample's seed, 0 for the nominal run, where signoff leaves SIGNOFF_SEED empty."""
+    text = os.environ.get("SIGNOFF_SEED")
+    if text is None:
+        raise BenchError("environment variable SIGNOFF_SEED is not set")
+    if text == "":
+        return 0
+    try:
+        return int(text)
+    except ValueError:
+        raise BenchError(f"environment variable SIGNOFF_SEED is {text!r}, not an integer") from None
+
+
 def corner_header(corner, pdk_root):
     """Model sections, temperature and supplies of one corner of the limits file."""
     process = corner.get("process", "tt")

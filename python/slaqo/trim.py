@@ -332,3 +332,27 @@ def fit_trim_table(offsets):
     if fit.slope == 0:
         raise ValueError("offset does not move with the trim word")
     return abs(fit.slope), int(np.sign(fit.slope)), fit.intercept
+
+
+# words whose offsets give every word by superposition: mid code, and mid code with one bit changed
+BIT_WORDS = (TRIM_CENTER, *(TRIM_CENTER ^ (1 << bit) for bit in range(5)))
+
+
+def table_from_bit_words(offsets):
+    """Offset of every trim word from the offsets at BIT_WORDS, one weight per trim bit.
+
+    offsets maps each of BIT_WORDS to its offset. A bit's weight is the change
+    that setting it makes, so bit 4 is read from words 0 and 16, and bits 0 to
+    3 from 16 plus the bit against 16.
+    """
+    missing = [word for word in BIT_WORDS if word not in offsets]
+    if missing:
+        raise ValueError(f"offsets of trim words {missing} are missing")
+    centre = offsets[TRIM_CENTER]
+    weights = []
+    for bit in range(5):
+        other = offsets[TRIM_CENTER ^ (1 << bit)]
+        weights.append(centre - other if (TRIM_CENTER >> bit) & 1 else other - centre)
+    base = centre - weights[4]
+    table = [base + sum(weight for bit, weight in enumerate(weights) if (word >> bit) & 1) for word in range(TRIM_WORDS)]
+    return np.array(table)

@@ -1,0 +1,116 @@
+The Slaqo model
+===============
+
+The model in ``model/`` is the macro in real-number SystemVerilog, run in
+Icarus. It has the macro's ports, with the four analog inputs as ``real``, and
+it holds the conversion logic of ``rtl/sar_logic.sv`` unchanged, so every
+phase and every stored decision comes from the same code that is synthesised.
+The analog blocks are one file each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - File
+     - What it does
+   * - Range comparator
+     - ``range_comparator.sv``
+     - On the rising edge of ``rng_clk``, ``rng`` goes high (low-gain path)
+       when vin_hg is above vthresh plus ``range_offset`` and a noise draw of
+       ``range_noise``
+   * - Sampler
+     - ``sampler.sv``
+     - Follows the selected path with the time constant ``track_tau`` while
+       ``sel_hg`` or ``sel_lg`` is high, and holds it when ``ts`` falls
+   * - DAC
+     - ``binary_dac.sv``
+     - The DAC level is the sum of ``dac_weight[k]`` over the set bits, in
+       volts referred to the input
+   * - Comparator
+     - ``comparator.sv``
+     - On each rising edge of ``latch``, ``cmp`` goes high when the sampled
+       input plus ``trim_offset[trim]`` plus a noise draw of
+       ``comparator_noise`` is above the DAC level
+
+The noise draws come from ``$dist_normal`` with the file's seed, so a run
+repeats exactly. ``python/slaqo/model.py`` compiles the model once and
+converts a batch of frames back to back in one vvp run (2000 frames take
+under a second). Its ``ModelChannel`` converts one level at a time for the
+production trim search and counts the conversions.
+
+Parameters
+----------
+
+The model reads one text file of ``name value`` lines:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Meaning
+     - Source
+   * - ``vref``
+     - reference that the weights belong to
+     - the corner
+   * - ``dac_weight K``
+     - input voltage that bit K balances
+     - weight deck on the analog part
+   * - ``trim_offset W``
+     - channel offset at trim word W, added to the input (positive reads
+       codes high)
+     - front-end deck on the analog part, six words, the rest by superposition
+   * - ``comparator_noise``
+     - input-referred rms noise of one decision
+     - the noise deck at the corner (an estimate from ``.noise``)
+   * - ``range_offset``
+     - range trip point less the threshold
+     - the range deck at the path's threshold
+   * - ``range_noise``
+     - rms noise of the range decision
+     - not estimated, written as 0
+   * - ``track_tau``
+     - tracking time constant
+     - the tracking budget, 13.5 ns
+   * - ``seed``
+     - noise seed
+     - the mismatch sample's seed, 0 for the nominal run
+
+``python/slaqo/params.py`` writes the file from simulations at the bench's
+own corner and mismatch sample, through the netlist that signoff writes, so
+the drawn comparator arrives as its extraction. Nothing is kept between
+benches. The DAC weights and the front-end offsets come from decks that
+instantiate the whole analog part first, so their devices draw the mismatch
+that they draw in the whole-circuit decks.
+
+DAC weights
+~~~~~~~~~~~
+
+The weight deck samples an input with the top plate at vcm, opens it, and
+steps the DAC through the carry of each bit: code A holds the bit, code B
+one less holds every bit below it, and the deck reads the top plate at A, B
+and A again, 20 ns each, with the latch in reset. A minus B is one bit's
+weight less all the weights below it, so the weights follow from bit 0
+upwards. Two more runs sample the input 8 LSB either side of mid scale and
+give the input's share of the top-plate charge, which turns top-plate volts
+into input volts.
+
+Each carry is taken with the input sampled half an LSB below code A, so the
+top plate sits at balance as it does at a decision. A first version took
+every carry at a mid-scale input. The preamplifier pair's gate capacitance
+falls when the top plate is far from balance, and that version read the
+carry of bit 8 20 % high at 166 mV from balance (build/dev runs of
+2026-12-23 at tt on the schematic core). Reading A twice around B cancels the
+slow drift of the floating top plate. The carries moved by at most 0.02 LSB
+at a tenfold tighter ``reltol``, and the input share by 0.02 % between reads
+20 and 30 ns after the codes settle (the same runs).
+
+Front-end offset against trim word
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The front-end deck (the analog part with the DAC held at code 512 and bench
+sources on the logic's pins) bisects the input for the comparator's flip at
+trim words 16, 17, 18, 20, 24 and 0, in 9 steps over +-24 mV (0.094 mV). The
+trim DAC's five bit weights follow from those six offsets, and every other
+word is their sum. The model's offset at a word is the weight of bit 9 less
+the transition found and less the ideal level of code 512, so the sampler's
+charge injection and the top-plate switch are in it.
