@@ -94,6 +94,16 @@ test: logic pytest logic-test signoff
 flow:
 	$(PYTHON) flow/run.py
 
+# one co-simulated frame at tt for the datasheet, outside CI
+.PHONY: datasheet-frame datasheet
+datasheet-frame: logic
+	$(PYTHON) scripts/frame_waveform.py --corner tt --out build/datasheet-frame
+
+# the datasheet plots from a signoff run and the frame (RUN names the run's folder)
+RUN ?= build/signoff/slaqo
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) --frame build/datasheet-frame/tt --out doc/datasheet
+
 # time one co-simulated whole-circuit frame at tt and ss_cold; a frame may take 60 CPU seconds
 frame-time: logic
 	$(PYTHON) -m slaqo.frametime --corners tt ss_cold --max-cpu 60 --out build/frame-time
