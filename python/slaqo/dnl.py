@@ -92,7 +92,7 @@ def main(argv=None):
         table += [np.concatenate([dnl, padding]), np.concatenate([inl, padding])]
         at = int(np.argmax(np.abs(dnl))) + 1
         print(f"dnl: {path_name} worst {dnl[at - 1]:+.3f} LSB at code {at}, INL {inl.min():+.3f} to "
-              f"{inl.max():+.3f} LSB, missing codes {missing.tolist()}", flush=True)
+              f"{inl.max():+.3f} LSB, {len(missing)} missing codes {missing[:10].tolist()}", flush=True)
         worst = max(worst, float(np.abs(dnl).max()))
         missing_total += len(missing)
 
