@@ -200,17 +200,23 @@ found. The row reads 0.047 mV at tt, a tenth of its limit.
 Offset against a known answer
 -----------------------------
 
-A copy of the offset deck with a DC source in series with the positive input
-measured the offset at trim code 16, tt, without mismatch, with the search of
-the trimmed offset (+-8 mV in 9 steps, 0.031 mV). Run in build/dev on
-2026-12-23:
+The offset bench (``python/slaqo/offset.py``) has a ``--planted-mv`` option
+that puts a DC source in series with the positive input. At tt without
+mismatch it read, in ``signoff sim`` runs of copies of the configuration in
+build/dev on 2026-12-23:
 
-============ ============ ======================= ==========
-Planted      Read         Expected                Error
-============ ============ ======================= ==========
-none         -0.016 mV
-+3 mV        2.984 mV     2.984 mV                0.000 mV
--3 mV        -2.953 mV    -3.016 mV               0.063 mV
-============ ============ ======================= ==========
+============ ============ ========== ==========
+Planted      before_mv    Expected   Error
+============ ============ ========== ==========
+none         0.0000 mV
++3 mV        3.0078 mV    3.0000 mV  0.008 mV
+-3 mV        -2.9883 mV   -3.0000 mV 0.012 mV
+============ ============ ========== ==========
 
-Both read back within 0.1 mV.
+Both read back within 0.1 mV, and the production search moved the word by
+three steps each way (19 and 13 against 16). Those runs searched on a Python
+table channel that stood in for the model until it was built. The same bench at
+``reltol=1e-6`` on tt samples 1 and 2 gave every trip point of both decks
+identical to ``reltol=1e-5``, so before_mv, after_mv, the trim word and the
+conversion count did not move. The rows above for the offset bench were run
+on the deck that it replaced.

@@ -338,12 +338,11 @@ def fit_trim_table(offsets):
 BIT_WORDS = (TRIM_CENTER, *(TRIM_CENTER ^ (1 << bit) for bit in range(5)))
 
 
-def table_from_bit_words(offsets):
-    """Offset of every trim word from the offsets at BIT_WORDS, one weight per trim bit.
+def trim_bit_weights(offsets):
+    """The change in offset that setting each trim bit makes, from the offsets at BIT_WORDS.
 
-    offsets maps each of BIT_WORDS to its offset. A bit's weight is the change
-    that setting it makes, so bit 4 is read from words 0 and 16, and bits 0 to
-    3 from 16 plus the bit against 16.
+    Bit 4 is read from words 0 and 16, and bits 0 to 3 from 16 plus the bit
+    against 16.
     """
     missing = [word for word in BIT_WORDS if word not in offsets]
     if missing:
@@ -353,6 +352,12 @@ def table_from_bit_words(offsets):
     for bit in range(5):
         other = offsets[TRIM_CENTER ^ (1 << bit)]
         weights.append(centre - other if (TRIM_CENTER >> bit) & 1 else other - centre)
-    base = centre - weights[4]
+    return weights
+
+
+def table_from_bit_words(offsets):
+    """Offset of every trim word from the offsets at BIT_WORDS, one weight per trim bit."""
+    weights = trim_bit_weights(offsets)
+    base = offsets[TRIM_CENTER] - weights[4]
     table = [base + sum(weight for bit, weight in enumerate(weights) if (word >> bit) & 1) for word in range(TRIM_WORDS)]
     return np.array(table)

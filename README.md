@@ -37,8 +37,12 @@ every bench that holds it simulates its extraction. The logic is
 `rtl/sar_logic.sv`, synthesised by Yosys to the kit's standard cells. The power
 bench simulates those cells as transistors, and the other whole-circuit benches
 co-simulate the same gate-level netlist in Icarus (`doc/logic_views.rst`).
-`python/slaqo` holds the code readout, the production trim search and the
-bench measurements.
+`model/` holds the real-number SystemVerilog model of the macro, which runs
+the same logic in Icarus and takes its DAC weights, front-end offsets, noise
+and range offset from block simulations at each bench's own corner and
+mismatch sample (`doc/model.rst`). `flow/` takes the logic through the kit's
+OpenROAD flow. `python/slaqo` holds the code readout, the production trim
+search, the model's parameter writer and the bench measurements.
 
 ![Drawn comparator core](doc/comparator-layout.png)
 
@@ -103,6 +107,8 @@ Runs outside CI, each recorded in `doc/`:
 | `make crossings` | each block's shortest bench at the three crossing corners | `doc/crossings.rst` |
 | `make levels-mismatch` | pedestal and six levels after trim on five mismatch samples at ss_cold and ff_hot | not run whole yet (`signoff/pending`) |
 | `make layout-picture` | the layout picture in `doc/` | |
+| `make flow` | the logic through the kit's OpenROAD flow (also a bench of `signoff/slaqo.toml`) | |
+| `make datasheet-frame`, `make datasheet RUN=...` | one frame's waveforms, then the datasheet plots from a signoff run | `doc/datasheet.rst` |
 
 ## Sign-off
 
@@ -117,6 +123,9 @@ extraction).
 
 ## Documents
 
+- `doc/datasheet.rst`: the macro as you integrate it, with its results and
+  main curves.
+- `doc/model.rst`: the model, its parameters and how they are simulated.
 - `doc/design_review.rst`: the review table of the plan and of the first
   landed circuit, each case with its fix and the run that covers it.
 - `doc/convergence.rst`: how far each decision-set figure moves at a tenfold
