@@ -114,3 +114,32 @@ trim DAC's five bit weights follow from those six offsets, and every other
 word is their sum. The model's offset at a word is the weight of bit 9 less
 the transition found and less the ideal level of code 512, so the sampler's
 charge injection and the top-plate switch are in it.
+
+Agreement with the transistors
+------------------------------
+
+levels_hg and levels_lg convert the pedestal and six levels on the whole
+circuit and on the model at the same trim word, and print the largest code
+difference as ``model_error_lsb`` (rows model_hg and model_lg, at most 2
+LSB). In ``signoff sim signoff/slaqo.toml levels_hg levels_lg`` runs of
+2026-12-23 (build/dev, extracted core) the high-gain path read 1, 1 and 2 LSB
+at tt, ss_cold and ff_hot. The transistors read about 1 LSB higher than the
+model at the lower levels at every corner (code 193 against 191 at ff_hot for
+a level at the centre of code 192). The front-end offset that seeds the
+model comes from one decision after sampling, with the latch's output held
+from the operating point, while in a conversion the comparator has decided
+up to nine times before, so the trip point moves with the decisions held
+before it (``doc/failures/comparator-memory.rst``). The model leaves that
+out, and at ff_hot it uses up all of the row's margin.
+
+Production trim on the model
+----------------------------
+
+The offset bench measures the core's trip points at six trim words at 27 C
+and 1.2 V, builds the table of all 32 words from them, and runs the
+production search of ``python/slaqo/trim.py`` on the model with ideal DAC
+weights, that table and the noise of the comparator_noise limit (0.3 mV).
+The word that it finds is the word at which after_mv is measured at the
+corner, and the number of conversions is ``trim_conversions``. The levels
+benches do the same with the front end's table and the model of their own
+sample.
