@@ -105,7 +105,7 @@ Runs outside CI, each recorded in `doc/`:
 | `make frame-time` | one whole-circuit frame at tt and ss_cold | `doc/cpu_time.rst` |
 | `make power-corners` | the power deck, logic as transistors, at ss_cold and ff_hot | `doc/logic_views.rst` |
 | `make crossings` | each block's shortest bench at the three crossing corners | `doc/crossings.rst` |
-| `make levels-mismatch` | pedestal and six levels after trim on five mismatch samples at ss_cold and ff_hot | not run whole yet (`signoff/pending`) |
+| `make levels-mismatch` | pedestal and six levels after trim on five mismatch samples at ss_cold and ff_hot | `doc/levels_mismatch.rst` |
 | `make layout-picture` | the layout picture in `doc/` | |
 | `make flow` | the logic through the kit's OpenROAD flow (also a bench of `signoff/slaqo.toml`) | |
 | `make datasheet-frame`, `make datasheet RUN=...` | one frame's waveforms, then the datasheet plots from a signoff run | `doc/datasheet.rst` |
