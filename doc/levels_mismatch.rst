@@ -7,7 +7,7 @@ circuit and on five mismatch samples, with the drawn core extracted. It runs
 outside CI, because it is 24 whole-circuit runs of about 20 CPU minutes each.
 
 It was run once, whole, on commit 7f6ba58 (2026-12-23, ``make
-levels-mismatch LEVELS_JOBS=3`` in a clean clone, 16:38 to 18:20 with other
+levels-mismatch LEVELS_JOBS=3`` in a clean clone, 16:40 to 18:19 with other
 simulations on the machine). At that commit the levels benches found the trim
 word by a bisection of front-end decisions and kept the bracketing word of
 the smaller offset. The model, and with it the search on the model and the
