@@ -13,7 +13,9 @@ from pathlib import Path
 from .readout import BITS, VREF, parse_word
 from .trim import TRIM_WORDS
 
-ROOT = Path(__file__).resolve().parents[2]
+# The project's root is the working folder, as for every bench: signoff plants a fault in a copy
+# of the project and runs there, while the installed package may point at another checkout.
+ROOT = Path.cwd()
 MODEL_DIR = ROOT / "model"
 
 # the package first, the top last
