@@ -22,6 +22,12 @@ has not yet done so.
      - one kit buffer on each logic input, the levels trim word by a
        bisection of 100 ns front-end decisions, the power bench on one frame
      - 4921 s, commit 3852a1f, with two other simulations on the machine
+   * - after the third
+     - not an attempt at speed: the model with its parameter writer in the
+       levels benches, the dnl and sndr benches, the offset bench with both
+       held-decision trip points and the search on the model, the logic
+       bench and the OpenROAD flow, and two more planted faults
+     - 5676 s, commit ce20197, alone on the machine
 
 Cause
 -----
@@ -49,9 +55,14 @@ A whole-circuit microsecond still costs 87 CPU s at tt and 124 s at ss_cold
 about as long as all whole-circuit benches together, and the power bench,
 whose row comes late in the specification, runs alone at the end.
 
+In the ce20197 run the specification rows took 3987 s and the three planted
+faults 1658 s after them. Each fault runs with two cores, and the DAC fault
+runs the dnl row over its 20 samples at ss_cold, so it alone takes most of
+that time. The offset bench now takes about 220 CPU s a sample, since it
+searches both trip points of every word (``doc/failures/comparator-memory.rst``).
+
 What is left
 ------------
-The row stays in ``signoff/pending``. The next steps are the offset bench
-with several decisions to a transient, whose first cut took 83 instead of
-136 CPU s a sample at tt and is not yet through CI
-(``doc/failures/comparator-memory.rst``), and a shorter power run.
+The row stays in ``signoff/pending``. The next steps are the DAC fault aimed
+at a shorter run of the model, the offset bench's corner search at tt, which
+repeats its room search, and a shorter power run.

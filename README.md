@@ -48,40 +48,50 @@ search, the model's parameter writer and the bench measurements.
 
 ## Results
 
-The clean-clone `.ci/run` of commit 3852a1f, on 2026-12-23, passed in 4921 s
-(82 minutes on 8 cores, with two other simulations on the machine), against
-the 30 minutes aimed at (`doc/failures/ci-time.rst`). It synthesised the
-logic, passed pytest (116 tests) and the logic bench, and ended SIGNOFF PASS
-on `signoff/comparator.toml` and SIGNOFF OPEN on `signoff/slaqo.toml`, with
-every failing item on the pending list. The landed main before it (commit
-0d357b8) passed its clean-clone run in 5126 s. Every figure below comes from
-the 3852a1f run unless its row names another. "Extracted" means the drawn
-core's C-only extraction with every other block as its schematic. Unmet rows
-and unbuilt parts are listed in `signoff/pending`.
+The last clean-clone `.ci/run`, of commit ce20197 on 2026-12-23, took 5676 s
+(95 minutes on 8 cores) against the 30 minutes aimed at
+(`doc/failures/ci-time.rst`). It synthesised the logic, passed pytest (274
+tests) and the RTL and gate logic bench, ended SIGNOFF PASS on
+`signoff/comparator.toml`, and met every one of the 25 specification and
+project rows of `signoff/slaqo.toml`. That configuration still ended SIGNOFF
+FAIL, on its faults check alone: the planted logic fault of that commit did
+not build in its copy (`doc/failures/logic-fault-build.rst`). The fault was
+replaced by one that builds, and the faults check of the new commit was run
+alone in a clean clone (see below). Every figure below comes from the
+ce20197 run. "Extracted" means the drawn core's C-only extraction with every
+other block as its schematic, and "model" the real-number model with its
+parameters from block simulations at the same corner and sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
 | convert_typical, convert_corners | at most 3 LSB | 0 LSB | 0 LSB | 1 LSB | extracted |
 | levels_hg, levels_lg (six levels after trim) | at most 3 LSB | 1, 1 | 1, 1 | 1, 1 | extracted |
+| model_hg, model_lg (model against transistors) | at most 2 LSB | 1, 1 | 1, 1 | 2, 2 | model and extracted |
 | settling (own row) | at most 0.1 mV | 0.0047 mV | 0.0064 mV | 0.0108 mV | extracted |
 | path_select (20 samples, vthresh 0.5 and 0.75) | within 20 mV | -7.09 to 4.47 mV | -8.59 to 2.72 mV | -5.59 to 5.34 mV | range_latch |
-| offset_trimmed (20 samples) | within 1.2 mV | -0.48 to 0.45 mV | -0.77 to 0.77 mV | -0.42 to 0.61 mV | extracted |
-| offset_untrimmed (printed) | | -1.09 to 1.72 mV | -1.09 to 1.41 mV | -1.41 to 2.66 mV | extracted |
+| offset_trimmed (20 samples) | within 1.2 mV | -0.55 to 0.70 mV | -0.59 to 0.67 mV | -0.64 to 0.80 mV | extracted |
+| offset_untrimmed (printed) | | -0.94 to 1.72 mV | -1.07 to 1.45 mV | -1.48 to 2.46 mV | extracted |
+| trim_conversions (20 samples) | at most 12 | 8 to 12 | 8 to 12 | 8 to 12 | model seeded with the extracted core |
 | comparator_noise (85 C, estimate) | at most 0.3 mV | 0.215 mV | 0.215 mV | 0.223 mV | extracted |
+| dnl, missing_codes (20 samples, both paths) | within 0.8 LSB, none | | 0.66 LSB, 0 | | model |
+| sndr (stretch) | at least 56 dB | 59.6 dB | 60.2 dB | 59.1 dB | model |
 | loop_stability | at least 45 degrees | 66.6 | 63.4 | 70.5 | extracted |
 | latch_decision (stretch) | at most 8 ns | | 2.79 ns | | extracted |
 | bias_startup (ramps of 1 and 100 us) | at most 5 us | 0 | 0.86 us | 0.33 us | schematic |
 | mux_on_resistance (own row) | at most 2 kohm | 0.45 | 1.49 | 0.30 | schematic |
 | top_switch_on_resistance (own row) | at most 2 kohm | 0.35 | 0.38 | 0.36 | schematic |
 | bit9_time_constant (own row) | at most 6 ns | 1.87 | 4.21 | 1.15 | schematic |
-| frontend_offset (own row, trim 16) | within 0.8 mV | +0.047 mV | -0.14 mV | +0.33 mV | extracted |
+| frontend_offset (own row, trim 16) | within 0.8 mV | +0.047 mV | -0.141 mV | +0.328 mV | extracted |
 | preamp_gain (core alone) | 5 to 8 | 6.05 | 6.10 | 5.44 | extracted, `signoff run signoff/comparator.toml` |
 | supply_current | at most 150 uA | 73.8 uA | | | transistors, logic included |
-| model, dnl, missing codes, sndr, trim conversions, logic bench, flow | | | | | not built |
+| logic_bench, logic_reset | none | 0 of 492 checks failed, 0 unknown outputs | | | RTL and gates in Icarus |
+| flow_setup, flow_hold, flow_drc | at least 0 ns, 0 | +1.10 ns, +0.17 ns, 0 | | | routed logic, slow and fast Liberty |
 
 The drawn core passes DRC and LVS (155 devices, 17 ports) in `signoff run
-signoff/comparator.toml`, which also catches its planted layout fault, and
-the planted reference-switch fault fails the frontend_offset row as it must.
+signoff/comparator.toml`, which also catches its planted layout fault. In the
+ce20197 run the planted reference-switch fault failed the frontend_offset row
+and the DAC fault (bit 3 with half its units) failed the dnl row through the
+model, as they must.
 The crossing corners are recorded in `doc/crossings.rst`, every row met
 there, and the power runs at ss_cold and ff_hot in `doc/logic_views.rst`.
 
