@@ -151,10 +151,12 @@ The front end (the analog part with the DAC at code 512, the logic's pins
 driven by bench sources) takes one decision per transient of 100 ns. It tracks from the operating point to
 40 ns, the top plate opens at 40 ns and the latch fires at 70 ns. The
 ``frontend`` bench bisects the input at trim 16 in 8 steps over +-12 mV
-(0.094 mV). The levels benches first find the trim word: decisions at zero
-input at trim 0 and 31, then a bisection of the word for the flip, then the
-offsets of the two bracketing words in 7 steps over +-4 mV (0.0625 mV), the
-nearer one kept. Both run at ``reltol=1e-5`` with ``.tran 1n``.
+(0.094 mV). The levels, dnl and sndr benches take the model's offset table
+from the same decisions at trim words 16, 17, 18, 20, 24 and 0, in 9 steps
+over +-24 mV (0.094 mV), and the levels benches search the trim word on the
+model (``doc/model.rst``). Until that change the levels benches bisected the
+word by decisions at zero input and kept the nearer of the two bracketing
+words. All run at ``reltol=1e-5`` with ``.tran 1n``.
 
 Tracking for 250 ns instead of 40 ns gave the same offset at trim 16 (0.9845
 mV on an earlier extraction, build/dev copies of the deck). The offset search

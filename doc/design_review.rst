@@ -63,10 +63,9 @@ carries now and the run that shows it. A run named "pending" is listed in
      - A trim search on transistors plus six levels was 11 to 18 whole-circuit
        frames, over the 10 minute bench limit.
      - serious
-     - The trim word is found on the front end alone (a bisection of the word
-       by decisions at zero input, then the nearer of the two bracketing
-       words), and one whole-circuit transient converts the pedestal and six
-       levels.
+     - The trim word is found on the model, seeded with the front end's
+       offset table (six front-end offset searches), and one whole-circuit
+       transient converts the pedestal and six levels.
      - ``make frame-time`` and the record in ``doc/cpu_time.rst``.
    * - R7
      - Minimum-length transmission gates leave a dead band around mid-rail at
