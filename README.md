@@ -56,8 +56,13 @@ tests) and the RTL and gate logic bench, ended SIGNOFF PASS on
 project rows of `signoff/slaqo.toml`. That configuration still ended SIGNOFF
 FAIL, on its faults check alone: the planted logic fault of that commit did
 not build in its copy (`doc/failures/logic-fault-build.rst`). The fault was
-replaced by one that builds, and the faults check of the new commit was run
-alone in a clean clone (see below). Every figure below comes from the
+replaced by one that builds (the decision stored inverted). In a clean clone
+of the fixed commit, `signoff run signoff/slaqo.toml --only faults` rebuilt
+the logic with that fault and failed logic_bench with 80 failures, and the
+reference-switch fault failed frontend_offset. That run also starts a clean
+run of every row on two cores, which would have taken hours, so it was
+stopped by hand before its verdict, and no clean-clone CI of the final commit
+has run. Every figure below comes from the
 ce20197 run. "Extracted" means the drawn core's C-only extraction with every
 other block as its schematic, and "model" the real-number model with its
 parameters from block simulations at the same corner and sample.
