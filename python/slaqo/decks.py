@@ -5,6 +5,7 @@ import re
 import subprocess
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 from .frames import DOUT_BITS
 
@@ -38,6 +39,26 @@ def signoff_float(name):
         return float(text)
     except ValueError:
         raise BenchError(f"environment variable {name} is {text!r}, not a number") from None
+
+
+class BenchSetting(NamedTuple):
+    folder: Path
+    header: str
+    netlist: str
+    vdd: float
+    vref: float
+
+
+def bench_setting():
+    """The run folder, header, netlist, supply and reference that signoff gives a command bench.
+
+    It also writes the run folder's .spiceinit.
+    """
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    setting = BenchSetting(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                           signoff_float("SIGNOFF_VDD"), signoff_float("SIGNOFF_VREF"))
+    write_spiceinit(folder)
+    return setting
 
 
 def signoff_seed():

@@ -1,13 +1,12 @@
 """DNL and missing codes of both paths on the model, with the DAC weights and noise of this sample."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .decks import BenchError, signoff_float, signoff_seed, write_spiceinit
+from .decks import BenchError, bench_setting, signoff_seed
 from .frontend import PATHS
 from .model import Model, ModelError
 from .params import write_params
@@ -62,13 +61,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
 
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = signoff_float("SIGNOFF_VDD")
-    vref = signoff_float("SIGNOFF_VREF")
+    folder, header, netlist, vdd, vref = bench_setting()
     root = Path.cwd()
-    write_spiceinit(folder)
 
     # weights and noise of this sample; a constant offset moves no code width
     params = write_params(folder, "hg", header, netlist, root, vdd, vref, signoff_seed(), table=False)

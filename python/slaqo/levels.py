@@ -8,7 +8,6 @@ and the six levels at that word, and the model converts the same levels.
 """
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -19,15 +18,14 @@ from .decks import (
     RELTOL,
     TRAN_STEP,
     BenchError,
+    bench_setting,
     control_start,
     dut_lines,
     run_ngspice,
-    signoff_float,
     signoff_seed,
     pwl,
     transient_lines,
     trim_sources,
-    write_spiceinit,
 )
 from .frames import DOUT_BITS, read_words, sampling_instants, word_errors
 from .frontend import FRONTEND_CODE, PATHS, frontend_deck, parse_offsets
@@ -107,13 +105,8 @@ def main(argv=None):
     parser.add_argument("--reltol", default=RELTOL, help="reltol of the whole-circuit run")
     args = parser.parse_args(argv)
 
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = signoff_float("SIGNOFF_VDD")
-    vref = signoff_float("SIGNOFF_VREF")
+    folder, header, netlist, vdd, vref = bench_setting()
     root = Path.cwd()
-    write_spiceinit(folder)
 
     # systematic front-end offset at mid code on the high-gain path
     if args.path == "frontend":

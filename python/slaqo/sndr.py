@@ -1,13 +1,12 @@
 """SNDR of a near full-scale sine on the low-gain path, on the model with this corner's weights and noise."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .decks import BenchError, signoff_float, signoff_seed, write_spiceinit
+from .decks import BenchError, bench_setting, signoff_seed
 from .frontend import PATHS
 from .model import Model, ModelError
 from .params import write_params
@@ -43,12 +42,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
 
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = signoff_float("SIGNOFF_VDD")
-    vref = signoff_float("SIGNOFF_VREF")
-    write_spiceinit(folder)
+    folder, header, netlist, vdd, vref = bench_setting()
 
     # weights and noise of this corner; a constant offset only moves the mean
     params = write_params(folder, "lg", header, netlist, Path.cwd(), vdd, vref, signoff_seed(), table=False)
