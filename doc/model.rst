@@ -30,18 +30,23 @@ The analog blocks are one file each:
      - ``comparator.sv``
      - On each rising edge of ``latch``, ``cmp`` goes high when the sampled
        input plus ``trim_offset[trim]`` plus a noise draw of
-       ``comparator_noise`` is above the DAC level
+       ``comparator_noise`` is above the DAC level plus half of
+       ``decision_memory`` after a held 1, or less half of it after a held 0
 
-The noise draws come from ``$dist_normal`` with the file's seed, so a run
-repeats exactly. ``python/slaqo/model.py`` compiles the model once and
-converts a batch of frames back to back in one vvp run (2000 frames take
-under a second). Its ``ModelChannel`` converts one level at a time for the
-production trim search and counts the conversions.
+The comparator holds its last decision until the next one, also from one
+frame into the next, so the first decision of a frame sees the last decision
+of the frame before. The noise draws come from ``$dist_normal`` with the
+file's seed, so a run repeats exactly. ``python/slaqo/model.py`` compiles
+the model once and converts a batch of frames back to back in one vvp run
+(2000 frames take under a second). Its ``ModelChannel`` converts one level
+at a time for the production trim search and counts the conversions.
 
 Parameters
 ----------
 
-The model reads one text file of ``name value`` lines:
+The model reads one text file of ``name value`` lines. Every entry must be
+present exactly once, and a file that lacks one (for example a file written
+before ``decision_memory`` existed) is refused by both readers:
 
 .. list-table::
    :header-rows: 1
@@ -62,6 +67,10 @@ The model reads one text file of ``name value`` lines:
    * - ``comparator_noise``
      - input-referred rms noise of one decision
      - the noise deck at the corner (an estimate from ``.noise``)
+   * - ``decision_memory``
+     - trip point after a held 1 less the trip point after a held 0, either
+       sign
+     - the offset bench's deck on the core at the corner
    * - ``range_offset``
      - range trip point less the threshold
      - the range deck at the path's threshold
@@ -129,8 +138,30 @@ a level at the centre of code 192). The front-end offset that seeds the
 model comes from one decision after sampling, with the latch's output held
 from the operating point, while in a conversion the comparator has decided
 up to nine times before, so the trip point moves with the decisions held
-before it (``doc/failures/comparator-memory.rst``). The model leaves that
-out, and at ff_hot it uses up all of the row's margin.
+before it (``doc/failures/comparator-memory.rst``). Those runs predate
+``decision_memory``, with which the model now carries that shift.
+
+DNL and missing codes
+---------------------
+
+The dnl bench takes its figures from the model's noise-free transfer, with
+the DAC weights of the bench's own corner and sample and ``comparator_noise``
+set to 0 for the run. Noise is left to the sndr bench. On each path a coarse
+ramp from 2 LSB below zero to 2 LSB past the path's last code (927 on the
+high-gain path, 25 mV below its threshold, and 1023 on the low-gain path)
+brackets every transition within half an LSB. Six rounds of bisection then
+place each transition on a grid of 1/128 LSB, all transitions of a round in
+one model run, so a code width is known within 0.008 LSB. A code is missing
+when its width is below one grid step. The end codes count as missing when
+no input on the ramp reaches them, although their widths are not measured.
+
+Because the first decision of a frame holds the last decision of the frame
+before, each level is converted after a conditioning frame that leaves the
+comparator holding a 0 (an input at zero), and again after one that leaves
+it holding a 1 (low-gain full scale). Both transfers are measured, and the
+rows take the larger DNL and every code missing from either. That is about
+62,000 conversions for both paths, a little less than the code-density ramp
+at 32 hits a code that it replaced.
 
 Production trim on the model
 ----------------------------
@@ -143,3 +174,16 @@ The word that it finds is the word at which after_mv is measured at the
 corner, and the number of conversions is ``trim_conversions``. The levels
 benches do the same with the front end's table and the model of their own
 sample.
+
+The search reads the code at trim 16 and predicts the word from it with the
+step and polarity of the table. It then walks to the sign change at the
+pedestal, each reading closing one end of the bracket and predicting the
+next word from its code, so the walk ends within 32 readings. Five
+conversions at half a step either side of the pedestal then vote between the
+two words about the sign change, and the majority decides. Without noise and
+at the assumed step the search needs 8 conversions. It stops after its votes
+whatever they say, so the count that it prints is exactly what the channel
+needed and is never cut at the row's limit of 12. On 500 seeded synthetic
+channels with 0.3 mV of noise and a step within 20 % of the assumed one
+(``tests/test_trim.py``) it needed 7 to 10 conversions, and the worst chosen
+word was 0.76 mV from zero.

@@ -15,6 +15,7 @@ package slaqo_params;
     real dac_weight [BITS];
     real trim_offset [TRIM_WORDS];
     real comparator_noise;
+    real decision_memory;
     real range_offset;
     real range_noise;
     real track_tau;
@@ -101,7 +102,7 @@ package slaqo_params;
     endfunction
 
     // entries read so far
-    bit seen_vref, seen_comparator_noise, seen_range_offset, seen_range_noise;
+    bit seen_vref, seen_comparator_noise, seen_decision_memory, seen_range_offset, seen_range_noise;
     bit seen_track_tau, seen_seed;
     bit seen_weight [BITS];
     bit seen_offset [TRIM_WORDS];
@@ -140,7 +141,7 @@ package slaqo_params;
             seed = int'(integer_value(text));
             return "";
         end
-        if (name != "vref" && name != "comparator_noise" && name != "range_offset"
+        if (name != "vref" && name != "comparator_noise" && name != "decision_memory" && name != "range_offset"
                 && name != "range_noise" && name != "track_tau")
             return {"unknown parameter '", name, "'"};
         if (!is_number(text)) return {"value '", text, "' is not a number"};
@@ -156,6 +157,10 @@ package slaqo_params;
             if (value < 0.0) return "comparator_noise is negative";
             seen_comparator_noise = 1'b1;
             comparator_noise = value;
+        end else if (name == "decision_memory") begin
+            if (seen_decision_memory) return "decision_memory is repeated";
+            seen_decision_memory = 1'b1;
+            decision_memory = value;
         end else if (name == "range_offset") begin
             if (seen_range_offset) return "range_offset is repeated";
             seen_range_offset = 1'b1;
@@ -194,6 +199,7 @@ package slaqo_params;
         foreach (seen_offset[k])
             if (!seen_offset[k]) return $sformatf("trim_offset %0d is missing", k);
         if (!seen_comparator_noise) return "comparator_noise is missing";
+        if (!seen_decision_memory) return "decision_memory is missing";
         if (!seen_range_offset) return "range_offset is missing";
         if (!seen_range_noise) return "range_noise is missing";
         if (!seen_track_tau) return "track_tau is missing";
@@ -210,6 +216,7 @@ package slaqo_params;
 
         seen_vref = 1'b0;
         seen_comparator_noise = 1'b0;
+        seen_decision_memory = 1'b0;
         seen_range_offset = 1'b0;
         seen_range_noise = 1'b0;
         seen_track_tau = 1'b0;

@@ -31,8 +31,9 @@ MV = 1e-3
 BROKEN = [
     ("model_params_missing.params", None, "trim_offset 17 is missing"),
     ("model_params_repeated.params", 13, "dac_weight 3 is repeated"),
-    ("model_params_garbled.params", 48, "value '2.5e-8x' is not a number"),
-    ("model_params_unknown.params", 50, "unknown parameter 'comparator_gain'"),
+    ("model_params_garbled.params", 49, "value '2.5e-8x' is not a number"),
+    ("model_params_unknown.params", 51, "unknown parameter 'comparator_gain'"),
+    ("model_params_no_memory.params", None, "decision_memory is missing"),
     ("model_params_index.params", 5, "index '1.5' is not an integer"),
 ]
 
@@ -62,7 +63,7 @@ def test_params_round_trip(tmp_path):
     generator = np.random.default_rng(7)
     weights = 0.8 * 2.0 ** np.arange(10) / 1024 * (1 + 0.01 * generator.normal(size=10))
     irregular = Params(vref=0.81, dac_weight=list(weights), trim_offset=list(generator.normal(0, 3e-3, 32)),
-                       comparator_noise=2.1e-4,
+                       decision_memory=-1.3e-4, comparator_noise=2.1e-4,
                        range_offset=-3.3e-3, range_noise=1.7e-3, track_tau=1.9e-8, seed=12345)
     for params in (Params.ideal(), Params.ideal(vref=0.75), irregular):
         path = tmp_path / "params.txt"
@@ -109,6 +110,7 @@ def test_model_reader_rejects(model, name, line, message):
     "vref 0.8 0.9", "vref nan", "vref 1_0", "vref 0x10", "vref -0.8", "vref 1e999", "vref", "seed 1.0",
     "seed -1", "seed 2147483648", "dac_weight 10 0.1", "dac_weight 3 0", "dac_weight x 0.1",
     "trim_offset 32 0.0", "trim_offset 4", "track_tau -1e-9", "comparator_noise 2e-4.5", "range_offset .",
+    "decision_memory 1e-4x", "decision_memory",
 ])
 def test_both_readers_reject_values(model, tmp_path, text):
     print(f"params: both readers reject '{text}'")
@@ -133,7 +135,11 @@ def test_reader_takes_comments_and_blank_lines():
 
 def test_params_checked():
     with pytest.raises(ParamsError):
-        Params(vref=0.8, dac_weight=[0.1] * 9, trim_offset=[0.0] * 32)
+        Params(vref=0.8, dac_weight=[0.1] * 9, trim_offset=[0.0] * 32, decision_memory=0.0)
+    with pytest.raises(TypeError):
+        Params(vref=0.8, dac_weight=Params.ideal().dac_weight, trim_offset=[0.0] * 32)
+    with pytest.raises(ParamsError):
+        dataclasses.replace(Params.ideal(), decision_memory=math.nan)
     params = Params.ideal()
     params.comparator_noise = -1e-3
     with pytest.raises(ParamsError):
@@ -204,6 +210,20 @@ def test_tracking(model):
     frames = [hg(256), hg(700), hg(100), lg(900)]
     codes = [w.code for w in convert(model, params, frames)]
     assert codes == [128, 414, 257, 578]
+
+
+@pytest.mark.parametrize("gap_lsb, expected", [
+    (0.0, [512, 513, 514, 515]),
+    (+0.4, [513, 513, 514, 514]),
+    (-0.4, [512, 512, 515, 515]),
+])
+def test_decision_memory(model, gap_lsb, expected):
+    # Code 513 is decided by bit 0 after a held 0 (bit 1), so its transition falls by half the gap;
+    # code 515 is decided after a held 1, so its transition rises by half the gap.
+    print(f"model: decision memory of {gap_lsb:+.1f} LSB about transitions 513 and 515")
+    params = dataclasses.replace(Params.ideal(), decision_memory=gap_lsb * LSB)
+    frames = [(level * LSB, 0.0, 0.75, TRIM_CENTER) for level in (512.9, 513.1, 514.9, 515.1)]
+    assert [w.code for w in convert(model, params, frames)] == expected
 
 
 def test_noise(model):

@@ -43,7 +43,7 @@ INTEGER = re.compile(r"[+-]?\d{1,12}")
 # $error, $fatal and vvp's own errors; any of them voids the run
 ERROR_TEXT = re.compile(r"^\s*(ERROR|FATAL|Error|error)\b|VVP error")
 
-SCALARS = ("vref", "comparator_noise", "range_offset", "range_noise", "track_tau")
+SCALARS = ("vref", "comparator_noise", "decision_memory", "range_offset", "range_noise", "track_tau")
 
 
 class ParamsError(ValueError):
@@ -81,6 +81,7 @@ class Params:
     vref: float
     dac_weight: list
     trim_offset: list
+    decision_memory: float
     comparator_noise: float = 0.0
     range_offset: float = 0.0
     range_noise: float = 0.0
@@ -99,10 +100,11 @@ class Params:
 
     @classmethod
     def ideal(cls, vref=VREF):
-        """Binary weights of vref, no offset, no noise, instant tracking."""
+        """Binary weights of vref, no offset, no memory, no noise, instant tracking."""
         return cls(vref=vref,
                    dac_weight=[vref * 2**k / 2**BITS for k in range(BITS)],
-                   trim_offset=[0.0] * TRIM_WORDS)
+                   trim_offset=[0.0] * TRIM_WORDS,
+                   decision_memory=0.0)
 
     def check(self, source="params"):
         """Raise ParamsError unless every value is one the model accepts."""
@@ -112,7 +114,7 @@ class Params:
             if len(self.trim_offset) != TRIM_WORDS:
                 raise ValueError(f"{len(self.trim_offset)} trim offsets, expected {TRIM_WORDS}")
             values = [self.vref, *self.dac_weight, *self.trim_offset, self.comparator_noise,
-                      self.range_offset, self.range_noise, self.track_tau]
+                      self.decision_memory, self.range_offset, self.range_noise, self.track_tau]
             if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
                 raise ValueError("a value is not a finite number")
             if self.vref <= 0:

@@ -11,10 +11,12 @@ from .readout import MAX_CODE, VREF, check_code, ideal_code, lsb, transition_lev
 
 TRIM_WORDS = 32
 TRIM_CENTER = 16
+# trim_conversions limit of the specification; the search itself has no cap
 MAX_CONVERSIONS = 12
+VOTES = 5
 NOMINAL_STEP = 0.9e-3
 LOG_FORMAT = "slaqo-trim-log"
-LOG_VERSION = 1
+LOG_VERSION = 2
 
 # a logged level matches a requested one within this many volts
 LEVEL_TOLERANCE = 1e-6
@@ -55,18 +57,20 @@ class TrimResult:
 
 @dataclass(frozen=True)
 class TrimSearch:
-    """Binary search on the sign at a pedestal, then a vote between the bracketing words.
+    """Walk to the zero crossing from the code at trim 16, then a fixed vote between its two words.
 
     The channel offset is taken as the level that the channel adds to its
     input, so a positive offset reads codes high. polarity is +1 when the
-    offset rises with the trim word and -1 when it falls.
+    offset rises with the trim word and -1 when it falls. The search ends
+    after its votes whatever they say, so the count that it returns is
+    exactly what the channel needed.
     """
 
     pedestal_code: int = 512
     vref: float = VREF
     step: float = NOMINAL_STEP
     polarity: int = 1
-    max_conversions: int = MAX_CONVERSIONS
+    votes: int = VOTES
 
     def __post_init__(self):
         check_code(self.pedestal_code)
@@ -76,8 +80,8 @@ class TrimSearch:
             raise ValueError(f"polarity {self.polarity} is not +1 or -1")
         if not 0 < self.step < 8 * lsb(self.vref):
             raise ValueError(f"trim step {self.step} V is not a plausible step")
-        if self.max_conversions < 9:
-            raise ValueError("the search needs at least 9 conversions")
+        if isinstance(self.votes, bool) or not isinstance(self.votes, int) or not 1 <= self.votes <= 15:
+            raise ValueError(f"{self.votes!r} votes is not a count in 1..15")
 
     @property
     def pedestal(self):
@@ -88,73 +92,58 @@ class TrimSearch:
         record = []
         pedestal = self.pedestal
         half_step = self.step / 2
+        unit = lsb(self.vref)
 
-        def reads_positive(trim, level):
-            if len(record) >= self.max_conversions:
-                raise TrimSearchError(f"search asked for more than {self.max_conversions} conversions")
+        def read(trim, level):
             code = convert(trim, level)
             if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= MAX_CODE:
                 raise TrimSearchError(f"convert({trim}, {level}) returned {code!r}, not a code")
             record.append(Conversion(trim, level, int(code)))
-            return code >= self.pedestal_code
+            return int(code)
 
-        # find the first word past the zero crossing
-        low, high = 0, TRIM_WORDS - 1
-        while low < high:
-            middle = (low + high) // 2
-            if reads_positive(middle, pedestal) == (self.polarity > 0):
-                high = middle
-            else:
-                low = middle + 1
-        upper = max(low, 1)
-        lower = upper - 1
-        if self.polarity > 0:
-            positive_word, negative_word = upper, lower
-        else:
-            positive_word, negative_word = lower, upper
+        # Walk in rank order, where the offset rises with the rank. Each reading
+        # at the pedestal closes one end of the bracket and predicts the crossing
+        # from its code, so the walk ends within TRIM_WORDS readings.
+        def word(rank):
+            return rank if self.polarity > 0 else TRIM_WORDS - 1 - rank
 
-        # convert each bracketing word at the pedestal at least once
-        for word in (negative_word, positive_word):
-            if not any(c.trim == word and c.level == pedestal for c in record):
-                reads_positive(word, pedestal)
-
-        # vote with half-step pedestals until one word leads by three
-        # Each half-step conversion reads the sign of the mean of the two
-        # residuals. An error in the assumed step moves the two probes in
-        # opposite directions, so alternating them cancels it to first order.
-        probes = [(positive_word, pedestal - half_step), (negative_word, pedestal + half_step)]
-        probe = 0
+        below, above = -1, TRIM_WORDS
+        rank = word(TRIM_CENTER)
         while True:
-            lead = self._lead(record, negative_word, positive_word)
-            if abs(lead) >= 3 or len(record) >= self.max_conversions:
+            code = read(word(rank), pedestal)
+            estimate = (code - self.pedestal_code + 0.5) * unit
+            if code >= self.pedestal_code:
+                above = rank
+            else:
+                below = rank
+            if above - below == 1 or above == 0 or below == TRIM_WORDS - 1:
                 break
-            reads_positive(*probes[probe % 2])
-            probe += 1
+            jump = round(estimate / self.step)
+            if jump == 0:
+                jump = 1 if code >= self.pedestal_code else -1
+            rank = min(max(rank - jump, below + 1), above - 1)
+
+        # the pair about the crossing, or the end pair when the crossing is past the range
+        lower = min(max(below, 0), TRIM_WORDS - 2)
+        negative_word, positive_word = word(lower), word(lower + 1)
+
+        # vote with half-step pedestals
+        # Each conversion reads the sign of the mean of the two residuals. An
+        # error in the assumed step moves the two probes in opposite
+        # directions, so alternating them cancels it to first order.
+        probes = [(positive_word, pedestal - half_step), (negative_word, pedestal + half_step)]
+        lead = 0
+        for vote in range(self.votes):
+            lead += 1 if read(*probes[vote % 2]) >= self.pedestal_code else -1
 
         if lead > 0:
-            word, tie = negative_word, False
+            chosen, tie = negative_word, False
         elif lead < 0:
-            word, tie = positive_word, False
+            chosen, tie = positive_word, False
         else:
-            word = min((negative_word, positive_word), key=lambda w: (abs(w - TRIM_CENTER), w))
+            chosen = min((negative_word, positive_word), key=lambda w: (abs(w - TRIM_CENTER), w))
             tie = True
-        return TrimResult(word, negative_word, positive_word, tie, tuple(record))
-
-    def _lead(self, record, negative_word, positive_word):
-        """Votes for the negative-side word minus votes for the positive-side word."""
-        pedestal = self.pedestal
-        lead = 0
-        for conversion in record:
-            positive = conversion.code >= self.pedestal_code
-            if conversion.level == pedestal:
-                # a reading on the wrong side marks a word within noise of zero
-                if conversion.trim == negative_word and positive:
-                    lead += 1
-                elif conversion.trim == positive_word and not positive:
-                    lead -= 1
-            elif conversion.trim in (negative_word, positive_word):
-                lead += 1 if positive else -1
-        return lead
+        return TrimResult(chosen, negative_word, positive_word, tie, tuple(record))
 
     def replay(self, conversions, source="log"):
         """Run the search against recorded conversions and return its result.
@@ -193,7 +182,7 @@ def format_log(search, result):
     """Return the tester log text of one search."""
     lines = [
         f"{LOG_FORMAT} {LOG_VERSION} pedestal_code={search.pedestal_code} vref={search.vref!r} "
-        f"step={search.step!r} polarity={search.polarity:+d}",
+        f"step={search.step!r} polarity={search.polarity:+d} votes={search.votes}",
         "# trim_word level_v code",
     ]
     lines += [f"{c.trim} {c.level:.7f} {c.code}" for c in result.conversions]
@@ -263,12 +252,13 @@ def _parse_header(number, line, source):
         if not separator:
             raise TrimLogError(source, number, f"header field {field!r} is not key=value")
         settings[key] = value
-    wanted = {"pedestal_code", "vref", "step", "polarity"}
+    wanted = {"pedestal_code", "vref", "step", "polarity", "votes"}
     if set(settings) != wanted:
         raise TrimLogError(source, number, f"header has {sorted(settings)}, expected {sorted(wanted)}")
     try:
         return TrimSearch(pedestal_code=int(settings["pedestal_code"]), vref=float(settings["vref"]),
-                          step=float(settings["step"]), polarity=int(settings["polarity"]))
+                          step=float(settings["step"]), polarity=int(settings["polarity"]),
+                          votes=int(settings["votes"]))
     except ValueError as error:
         raise TrimLogError(source, number, f"bad header: {error}") from None
 
