@@ -20,15 +20,19 @@ from slaqo.offset import (
     Cycle,
     OffsetWindowError,
     Search,
+    TripPoints,
     Window,
     check_conditions,
     corner_plan,
+    memory_plan,
     offset_deck,
     parse_log,
     production_search,
     read_searches,
     replay,
+    replay_single,
     room_plan,
+    same_conditions,
     superpose,
 )
 
@@ -131,6 +135,63 @@ def test_replay_reads_both_trip_points(after_zero_mv, after_one_mv):
     assert all(previous[test.number - 1].decision == int(test.role[-1]) for test in tests)
 
 
+def bisect(trip, window, centre=0.0, first=0):
+    """Cycles of one bisection on a comparator without memory."""
+    low, high = centre - window.half_width, centre + window.half_width
+    cycles = [Cycle(0, "settle", centre - SET_OVERDRIVE, first, 0.0)]
+    for _ in range(window.steps):
+        level = (low + high) / 2
+        decision = int(level > trip)
+        if decision:
+            high = level
+        else:
+            low = level
+        cycles.append(Cycle(len(cycles), "test", level, decision, 0.0))
+    return cycles
+
+
+@pytest.mark.parametrize("trip_mv", [-12.34, 0.71, 19.9])
+def test_single_search_reads_its_trip_point(trip_mv):
+    print(f"replay: one bisection of a trip at {trip_mv} mV")
+    cycles = bisect(trip_mv * MV, WIDE)
+    low, high = replay_single(cycles, -WIDE.half_width, WIDE.half_width, WIDE.steps)
+    assert low < trip_mv * MV <= high
+    assert high - low == pytest.approx(WIDE.resolution)
+
+
+@pytest.mark.parametrize("trip_mv, match", [(20.0, "above"), (-20.0, "below")])
+def test_single_search_at_a_window_edge_fails(trip_mv, match):
+    print(f"replay: a bisection that never leaves the {match} edge")
+    with pytest.raises(OffsetWindowError, match=match):
+        replay_single(bisect(trip_mv * MV, WIDE), -WIDE.half_width, WIDE.half_width, WIDE.steps)
+
+
+def test_single_search_rejects_a_wrong_or_missing_test():
+    print("replay: a bisection test at the wrong level, a held-state test or a missing test fails")
+    cycles = bisect(1.3 * MV, WIDE)
+    moved = list(cycles)
+    moved[4] = Cycle(4, "test", moved[4].level + 0.05 * MV, moved[4].decision, 0.0)
+    with pytest.raises(BenchError, match="the search needs"):
+        replay_single(moved, -WIDE.half_width, WIDE.half_width, WIDE.steps)
+    renamed = list(cycles)
+    renamed[2] = Cycle(2, "test0", renamed[2].level, renamed[2].decision, 0.0)
+    with pytest.raises(BenchError, match="the search needs"):
+        replay_single(renamed, -WIDE.half_width, WIDE.half_width, WIDE.steps)
+    with pytest.raises(BenchError, match="tests logged"):
+        replay_single(cycles[:-1], -WIDE.half_width, WIDE.half_width, WIDE.steps)
+
+
+@pytest.mark.parametrize("after_zero_mv, after_one_mv", [(0.312, 0.3391), (0.3391, 0.312)])
+def test_memory_is_after_one_less_after_zero(after_zero_mv, after_one_mv):
+    print(f"memory: trips {after_zero_mv} and {after_one_mv} mV, resolved to the trimmed window's step")
+    cycles = emulate(after_zero_mv * MV, after_one_mv * MV, TRIMMED)
+    bounds = replay(cycles, -TRIMMED.half_width, TRIMMED.half_width, TRIMMED.steps)
+    trips = TripPoints(16, sum(bounds[0]) / 2, sum(bounds[1]) / 2)
+    assert trips.memory == pytest.approx((after_one_mv - after_zero_mv) * MV, abs=TRIMMED.resolution)
+    with pytest.raises(BenchError, match="no memory"):
+        TripPoints(16, 0.0, 0.0, both=False).memory
+
+
 def test_replay_of_a_wide_window_holds_with_set_decisions():
     print("replay: a trip far from the first tests needs set decisions")
     cycles = emulate(-12.3 * MV, -12.1 * MV, WIDE)
@@ -140,7 +201,7 @@ def test_replay_of_a_wide_window_holds_with_set_decisions():
     assert sum(bounds[1]) / 2 == pytest.approx(-12.1 * MV, abs=WIDE.resolution / 2)
 
 
-@pytest.mark.parametrize("trip_mv, match", [(4.0, "above"), (3.99, "above"), (-4.0, "below"), (-3.99, "below"),
+@pytest.mark.parametrize("trip_mv, match", [(4.0, "above"), (3.998, "above"), (-4.0, "below"), (-3.998, "below"),
                                             (9.5, "above|held"), (-9.5, "below|held"), (25.0, "held"),
                                             (-25.0, "held")])
 def test_trip_point_at_or_past_a_window_edge_fails(trip_mv, match):
@@ -184,6 +245,9 @@ def test_decks_share_the_circuit_and_include_only_header_and_netlist():
     assert room.index("xbias ") < room.index("xcore ")
     assert "rref refsrc refmid 50" in room and "lref refmid vref 2n" in room
     assert "rinp inpsrc inp 1k" in room and "rinn innsrc inn 1k" in room
+    assert "xvcm vcm vref vdda 0 vcm" in room
+    assert "vinp inpsrc vcm dc 0" in room and "vinn innsrc vcm dc 0" in room
+    assert "let vp = level / 2" in room and "let vn = -level / 2" in room
     assert "ccmp cmp 0 10f" in room and "ccmpb cmpb 0 10f" in room
     assert ".option method=gear reltol=1e-5" in room
     assert "tran 0.1n " in room and " 0 1n" in room
@@ -207,11 +271,22 @@ def test_planted_offset_sits_in_series_with_the_positive_input():
 
 
 def test_windows_resolve_as_the_rows_need():
-    print("windows: trimmed offset to 0.06 mV or better over +-4 mV, untrimmed over +-20 mV")
-    assert TRIMMED.half_width == pytest.approx(4 * MV) and TRIMMED.resolution <= 0.06 * MV
+    print("windows: trimmed trips to a tenth of the memory limit over +-4 mV, untrimmed over +-20 mV")
+    assert TRIMMED.half_width == pytest.approx(4 * MV) and TRIMMED.resolution <= 0.005 * MV
     assert WIDE.half_width == pytest.approx(20 * MV) and WIDE.resolution <= 0.06 * MV
     assert Window(1 * MV, 5).resolution == pytest.approx(0.0625 * MV)
-    assert Search(16, WIDE, "0").most_cycles == SETTLE_CYCLES + 40
+    assert Search(16, WIDE, "0").most_cycles == SETTLE_CYCLES + 10
+    assert Search(16, WIDE, "0", both=True).most_cycles == SETTLE_CYCLES + 40
+
+
+def test_plans_search_one_trip_point_except_at_the_trimmed_word():
+    print("plans: one bisection a table word, both held states at the trimmed word")
+    assert [search.both for search in room_plan()] == [False] * 6
+    assert [(search.word, search.both) for search in corner_plan(11)] == [(16, False), (11, True)]
+    assert [(search.word, search.both) for search in corner_plan(11, untrimmed=False)] == [(11, True)]
+    assert [(search.word, search.both, search.centre) for search in memory_plan()] == [(16, False, "0"),
+                                                                                      (16, True, "$trip16")]
+    assert same_conditions(1.2, 27) and not same_conditions(1.08, 27) and not same_conditions(1.2, 85)
 
 
 # log reading
@@ -224,18 +299,23 @@ CORNER_WORD = 16
 
 
 def test_good_logs_read_back_their_trip_points():
-    print("log: the room and corner logs of a tt sample")
+    print("log: the room and corner logs of the nominal tt core")
     room = parse_log(case("offset_room.log"))
     trips = read_searches(room, room_plan(), 1.2, "room")
     assert [trip.word for trip in trips] == [16, 17, 18, 20, 24, 0]
-    assert trips[0].after_zero == pytest.approx(0.41015625 * MV, abs=1e-9)
-    assert trips[0].after_one == pytest.approx(0.56640625 * MV, abs=1e-9)
-    assert trips[5].mean == pytest.approx(15.676 * MV, abs=0.001 * MV)
+    assert not any(trip.both for trip in trips)
+    assert trips[0].mean == pytest.approx(-0.05859375 * MV, abs=1e-9)
+    assert trips[5].mean == pytest.approx(14.97265 * MV, abs=0.001 * MV)
     corner = parse_log(case("offset_corner.log"))
     trips = read_searches(corner, corner_plan(CORNER_WORD), 1.2, "corner")
-    assert trips[0].after_zero == pytest.approx(0.41015625 * MV, abs=1e-9)
-    assert trips[1].after_zero < trips[1].after_one
+    assert trips[0].mean == pytest.approx(-0.05859375 * MV, abs=1e-9)
+    assert trips[1].after_zero == pytest.approx(-0.041015625 * MV, abs=1e-9)
+    assert trips[1].after_one == pytest.approx(0.041015625 * MV, abs=1e-9)
+    assert trips[1].memory == pytest.approx(0.08203125 * MV, abs=1e-9)
     assert corner.fingerprint == room.fingerprint
+    trimmed = parse_log(case("offset_trimmed.log"))
+    trips = read_searches(trimmed, corner_plan(CORNER_WORD, untrimmed=False), 1.2, "corner")
+    assert trips[0].memory == pytest.approx(0.08203125 * MV, abs=1e-9)
 
 
 @pytest.mark.parametrize("name, match", [
@@ -288,6 +368,7 @@ def test_error_lines():
 # the bench as a whole
 
 def run_main(monkeypatch, tmp_path, capsys, corner_text, vdd="1.2", temp="27"):
+    """The bench on recorded logs; the decks' own conditions are 27 C and 1.2 V."""
     logs = {"room.sp": case("offset_room.log"), "corner.sp": corner_text}
     monkeypatch.setattr(offset, "run_deck", lambda deck, folder, label: logs[deck.name])
     for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
@@ -299,24 +380,36 @@ def run_main(monkeypatch, tmp_path, capsys, corner_text, vdd="1.2", temp="27"):
 
 
 def test_bench_prints_its_figures(monkeypatch, tmp_path, capsys):
-    print("bench: figures from the logs of one tt sample")
-    figures = run_main(monkeypatch, tmp_path, capsys, case("offset_corner.log"))
-    assert set(figures) == {"before_mv", "after_mv", "trim_conversions", "trim_word"}
-    assert float(figures["before_mv"]) == pytest.approx(0.4883, abs=1e-4)
+    print("bench: figures from the logs of the nominal tt core, word 16 taken from the room deck")
+    figures = run_main(monkeypatch, tmp_path, capsys, case("offset_trimmed.log"))
+    assert set(figures) == {"before_mv", "after_mv", "memory_mv", "trim_conversions", "trim_word"}
+    assert float(figures["before_mv"]) == pytest.approx(-0.0586, abs=1e-4)
+    assert float(figures["after_mv"]) == pytest.approx(0.0, abs=1e-4)
+    assert float(figures["memory_mv"]) == pytest.approx(0.0820, abs=1e-4)
     assert int(figures["trim_word"]) == CORNER_WORD
-    assert 1 <= int(figures["trim_conversions"]) <= 12
     assert (tmp_path / "room.sp").exists() and (tmp_path / "corner.sp").exists()
+    assert (tmp_path / "corner.sp").read_text().count('echo "search 16 ') == 1
+
+
+def test_bench_searches_word_16_again_away_from_room_conditions(monkeypatch, tmp_path, capsys):
+    print("bench: at another supply or temperature the corner deck searches word 16 itself")
+    monkeypatch.setattr(offset, "same_conditions", lambda vdd, temp: False)
+    figures = run_main(monkeypatch, tmp_path, capsys, case("offset_corner.log"))
+    assert float(figures["before_mv"]) == pytest.approx(-0.0586, abs=1e-4)
+    assert float(figures["memory_mv"]) == pytest.approx(0.0820, abs=1e-4)
+    assert (tmp_path / "corner.sp").read_text().count('echo "search 16 ') == 2
 
 
 def test_bench_fails_on_a_garbled_corner_log(monkeypatch, tmp_path, capsys):
     print("bench: a garbled corner log stops the bench")
+    monkeypatch.setattr(offset, "same_conditions", lambda vdd, temp: False)
     with pytest.raises(BenchError):
         run_main(monkeypatch, tmp_path, capsys, case("offset_corner_garbled.log"))
 
 
 def test_bench_fails_when_the_corner_deck_draws_another_sample(monkeypatch, tmp_path, capsys):
     print("bench: fingerprints of the two decks must agree")
-    text = re.sub(r"^fingerprint \S+", "fingerprint -0.000923548", case("offset_corner.log"), flags=re.M)
+    text = re.sub(r"^fingerprint \S+", "fingerprint -0.000923548", case("offset_trimmed.log"), flags=re.M)
     with pytest.raises(BenchError, match="another mismatch sample"):
         run_main(monkeypatch, tmp_path, capsys, text)
 

@@ -121,11 +121,18 @@ def frontend_circuit(path_name, header, netlist, root, vdd, vref, dac=None, vin=
     return lines
 
 
-def frontend_deck(path_name, header, netlist, root, vdd, vref, search="offset"):
-    """Front end against a static DAC code: the offset at trim 16, or at the words of the trim table."""
+def frontend_deck(path_name, header, netlist, root, vdd, vref, search="offset", temp=None):
+    """Front end against a static DAC code: the offset at trim 16, or at the words of the trim table.
+
+    vdd sets the supply and every source level. temp, when given, replaces the
+    header's temperature, so that the production trim's 27 C can be run on the
+    corner's process and mismatch sample.
+    """
     centre = FRONTEND_CODE * vref / CODES
     lines = frontend_circuit(path_name, header, netlist, root, vdd, vref)
     lines += [f".option method=gear reltol={FRONTEND_RELTOL}", ".control", "set num_threads=1", "save v(cmp)"]
+    if temp is not None:
+        lines.append(f"option temp={temp:g}")
     if search == "offset":
         lines += ["set code = 16", *offset_search_lines(vdd, centre, OFFSET_SPAN_V, OFFSET_STEPS)]
     elif search == "table":

@@ -2,10 +2,14 @@
 
 Block runs at the corner and sample give the model its parameters: the DAC
 weights and the front-end offset against trim word from the analog part, the
-comparator noise and the range trip point. The production trim search finds
-the trim word on the model, one whole-circuit transient converts the pedestal
-and the six levels at that word, and the model converts the same levels.
+comparator noise, memory and the range trip point. The production trim search
+finds the trim word at 27 C and 1.2 V, as on the tester, on the model seeded
+with the front end's offsets there. One whole-circuit transient at the corner
+then converts the pedestal and the six levels at that word, and the model at
+the corner converts the same levels.
 """
+
+import dataclasses
 
 import argparse
 import re
@@ -30,7 +34,8 @@ from .decks import (
 from .frames import DOUT_BITS, read_words, sampling_instants, word_errors
 from .frontend import FRONTEND_CODE, PATHS, frontend_deck, parse_offsets
 from .model import Model, ModelChannel, ModelError
-from .params import write_params
+from .offset import ROOM_VDD
+from .params import room_trim_offset, write_params
 from .readout import CODES
 from .trim import TrimSearch, TrimSearchError, fit_trim_table
 from .waveform import WaveformError, read_wrdata
@@ -123,10 +128,12 @@ def main(argv=None):
     params = write_params(folder, args.path, header, netlist, root, vdd, vref, seed)
     model = Model(folder / "model", params)
 
-    # production trim search on the model
-    step, polarity, _ = fit_trim_table(params.trim_offset)
+    # production trim search at 27 C and 1.2 V, on the model seeded with the front end there
+    room_offset = room_trim_offset(folder, args.path, header, netlist, root, vref, params.dac_weight)
+    room_model = Model(folder / "room_model", dataclasses.replace(params, trim_offset=room_offset))
+    step, polarity, _ = fit_trim_table(room_offset)
     search = TrimSearch(pedestal_code=TRIM_PEDESTAL_CODE, vref=vref, step=step, polarity=polarity)
-    convert = ModelChannel(model, path=args.path, vthresh=PATHS[args.path]["threshold"], vdda=vdd)
+    convert = ModelChannel(room_model, path=args.path, vthresh=PATHS[args.path]["threshold"], vdda=ROOM_VDD)
     result = search.run(convert)
     word = result.word
     print(f"levels {args.path}: trim word {word} after {result.count} conversions on the model, "

@@ -20,7 +20,6 @@ from .trim import (BIT_WORDS, TRIM_CENTER, TRIM_WORDS, TrimSearch, TrimSearchErr
 # trim table and search at 27 C and 1.2 V, whatever the corner
 ROOM_TEMP = 27.0
 ROOM_VDD = 1.2
-VCM = 0.4
 RELTOL = "1e-5"
 
 # latch clock of 25 ns: low for 12 ns while the preamp settles, high for 12 ns to decide
@@ -66,22 +65,30 @@ class Window:
 WIDE = Window(20e-3, 10)
 # the other table words about the offset that the bits measured so far predict: +-2 mV in 6 steps, 0.063 mV
 TABLE = Window(2e-3, 6)
-# the trimmed offset about zero: +-4 mV in 8 steps, 0.031 mV
-TRIMMED = Window(4e-3, 8)
+# The trimmed word's two held-state trip points: +-4 mV in 11 steps, 0.0039 mV, a tenth of the
+# decision_memory limit or finer, so that their gap is resolved and not just bounded.
+TRIMMED = Window(4e-3, 11)
 
 
 @dataclass(frozen=True)
 class Search:
-    """Both trip points of one trim word; centre is a control-language expression."""
+    """Trip point of one trim word; centre is a control-language expression.
+
+    With both, the trip points after a held 0 and after a held 1 are searched
+    apart; otherwise one bisection takes whatever decision each test leaves held.
+    """
 
     word: int
     window: Window
     centre: str
+    both: bool = False
 
     @property
     def most_cycles(self):
-        """Settling, then two tests for each step, each after a set decision at worst."""
-        return SETTLE_CYCLES + 4 * self.window.steps
+        """Settling, then one test a step, or two tests a step each after a set decision at worst."""
+        if self.both:
+            return SETTLE_CYCLES + 4 * self.window.steps
+        return SETTLE_CYCLES + self.window.steps
 
 
 def room_plan():
@@ -95,8 +102,19 @@ def room_plan():
     ]
 
 
-def corner_plan(word):
-    return [Search(16, WIDE, "0"), Search(word, TRIMMED, "0")]
+def corner_plan(word, untrimmed=True):
+    """Word 16 once, then both held-state trip points of the trimmed word.
+
+    Without untrimmed, word 16 is left out, because the room deck already ran it
+    at the same supply and temperature.
+    """
+    trimmed = [Search(word, TRIMMED, "0", both=True)]
+    return ([Search(16, WIDE, "0")] if untrimmed else []) + trimmed
+
+
+def memory_plan(word=TRIM_CENTER):
+    """Both held-state trip points of one word, about its single trip point."""
+    return [Search(word, WIDE, "0"), Search(word, TRIMMED, f"$trip{word}", both=True)]
 
 
 def trim_level(word, bit, vdd):
@@ -116,21 +134,22 @@ def netlist_lines(header, netlist, vref, planted):
         "rref refsrc refmid 50",
         "lref refmid vref 2n",
         "",
-        "* bias and core",
+        "* bias, core and the sampling common mode",
         "xbias vbp vbn vref vdda 0 bias",
         "xcore inp inn latch trim4 trim3 trim2 trim1 trim0 vbp vbn vref trim_gate trim_gate cmp cmpb vdda 0 comparator",
+        "xvcm vcm vref vdda 0 vcm",
         "ccmp cmp 0 10f",
         "ccmpb cmpb 0 10f",
         "",
-        "* inputs",
-        f"vinp inpsrc 0 dc {VCM:g}",
+        "* inputs about vcm, half the level each way",
+        "vinp inpsrc vcm dc 0",
     ]
     if planted:
         lines += ["rinp inpsrc inpplanted 1k", f"vplanted inpplanted inp dc {planted:.6g}"]
     else:
         lines += ["rinp inpsrc inp 1k"]
     lines += [
-        f"vinn innsrc 0 dc {VCM:g}",
+        "vinn innsrc vcm dc 0",
         "rinn innsrc inn 1k",
         "",
         "* latch clock",
@@ -156,8 +175,8 @@ def cycle_lines(role, level, half):
     """One clock cycle at a differential input; leaves the decision in the vector decision."""
     return [
         f"let level = {level}",
-        f"let vp = {VCM:g} + level / 2",
-        f"let vn = {VCM:g} - level / 2",
+        "let vp = level / 2",
+        "let vn = -level / 2",
         "alter vinp dc = $&vp",
         "alter vinn dc = $&vn",
         "let next = $cycle + 1",
@@ -209,16 +228,11 @@ def state_lines(state, half):
     ]
 
 
-def search_lines(search, previous_word, vdd):
-    """Settle at the new word, then bisect the trip points after a held 0 and after a held 1.
-
-    The decision of each cycle is the held decision of the next. The next test is taken in the
-    search of the held state, and a set decision is spent only when that search is done.
-    """
+def settle_lines(search, previous_word, vdd):
+    """Move to the search's word and give its reference loop SETTLE_CYCLES cycles."""
     half = vdd / 2
     window = search.window
-    steps = window.steps
-    lines = [
+    return [
         f"* trim word {search.word}",
         f"let centre = {search.centre}",
         f"let low = centre - {window.half_width:g}",
@@ -241,6 +255,46 @@ def search_lines(search, previous_word, vdd):
         *[f"let bitlevel{bit} = v(trim{bit})[last]" for bit in range(4, -1, -1)],
         f'echo "word {search.word} ' + " ".join(f"$&bitlevel{bit}" for bit in range(4, -1, -1)) + '"',
         "",
+    ]
+
+
+def single_search_lines(search, previous_word, vdd):
+    """Settle at the new word, then bisect one trip point, whatever decision each test leaves held."""
+    half = vdd / 2
+    steps = search.window.steps
+    return [
+        *settle_lines(search, previous_word, vdd),
+        "* bisect",
+        f"while $done0 < {steps}",
+        "  let middle = ($low0 + $high0) / 2",
+        '  set test = "$&middle"',
+        *indent(cycle_lines("test", "$test", half)),
+        "  if decision",
+        "    set high0 = $test",
+        "  else",
+        "    set low0 = $test",
+        "  end",
+        "  let count = $done0 + 1",
+        '  set done0 = "$&count"',
+        "end",
+        "let trip = (($low0) + ($high0)) / 2",
+        f'set trip{search.word} = "$&trip"',
+        f'echo "trip {search.word} $low0 $high0"',
+    ]
+
+
+def search_lines(search, previous_word, vdd):
+    """Settle at the new word, then bisect the trip points after a held 0 and after a held 1.
+
+    The decision of each cycle is the held decision of the next. The next test is taken in the
+    search of the held state, and a set decision is spent only when that search is done.
+    """
+    if not search.both:
+        return single_search_lines(search, previous_word, vdd)
+    half = vdd / 2
+    steps = search.window.steps
+    return [
+        *settle_lines(search, previous_word, vdd),
         "* choose the test that the held decision allows, else force the other state",
         'set held = "$&decision"',
         "set busy = 1",
@@ -262,10 +316,7 @@ def search_lines(search, previous_word, vdd):
         "      set mode = 3",
         "    end",
         "  end",
-    ]
-    for state in (0, 1):
-        lines += indent(state_lines(state, half))
-    lines += [
+        *[line for state in (0, 1) for line in indent(state_lines(state, half))],
         '  set held = "$&decision"',
         "  let count = $spent + 1",
         '  set spent = "$&count"',
@@ -276,7 +327,6 @@ def search_lines(search, previous_word, vdd):
         f'set trip{search.word} = "$&trip"',
         f'echo "trip {search.word} $low0 $high0 $low1 $high1"',
     ]
-    return lines
 
 
 def offset_deck(title, header, netlist, vref, plan, vdd, temp, reltol=RELTOL, planted=0.0):
@@ -348,15 +398,26 @@ class Cycle:
 
 @dataclass(frozen=True)
 class TripPoints:
-    """Trip points of one word after a held 0 and after a held 1, in volts."""
+    """Trip points of one word after a held 0 and after a held 1, in volts.
+
+    A single search gives one trip point, held as both.
+    """
 
     word: int
     after_zero: float
     after_one: float
+    both: bool = True
 
     @property
     def mean(self):
         return (self.after_zero + self.after_one) / 2
+
+    @property
+    def memory(self):
+        """Trip point after a held 1 less the one after a held 0."""
+        if not self.both:
+            raise BenchError(f"word {self.word} was searched once, so it has no memory figure")
+        return self.after_one - self.after_zero
 
 
 @dataclass
@@ -370,7 +431,7 @@ class DeckLog:
     done: int = None
 
 
-ROLES = ("settle", "set0", "test0", "set1", "test1")
+ROLES = ("settle", "test", "set0", "test0", "set1", "test1")
 
 
 def _numbers(fields, count, line_number, line):
@@ -413,11 +474,37 @@ def parse_log(text):
             numbers = _numbers(values, 6, line_number, line)
             log.words.append((int(numbers[0]), numbers[1:]))
         elif kind == "trip":
-            numbers = _numbers(values, 5, line_number, line)
+            numbers = _numbers(values, 3 if len(values) == 3 else 5, line_number, line)
             log.trips.append((int(numbers[0]), tuple(numbers[1:])))
         elif kind == "done":
             log.done = int(_numbers(values, 1, line_number, line)[0])
     return log
+
+
+def replay_single(cycles, low, high, steps):
+    """Replay one bisection after settling; return its bounds.
+
+    Every cycle must be the test that the bisection takes next, and a trip point
+    that never left an edge of its window fails.
+    """
+    bounds = [low, high]
+    if not cycles or cycles[0].role != "settle":
+        raise BenchError("a search must begin with a settling cycle")
+    tests = cycles[1:]
+    if len(tests) != steps:
+        raise BenchError(f"{len(tests)} tests logged, the bisection takes {steps}")
+    for cycle in tests:
+        level = sum(bounds) / 2
+        if cycle.role != "test" or abs(cycle.level - level) > LEVEL_TOLERANCE:
+            raise BenchError(f"cycle {cycle.number} is {cycle.role} at {cycle.level:.6g} V, "
+                             f"the search needs test at {level:.6g} V")
+        bounds[1 if cycle.decision else 0] = cycle.level
+    decisions = [cycle.decision for cycle in tests]
+    if all(decisions):
+        raise OffsetWindowError(f"trip point below the window {low * 1e3:.3f} to {high * 1e3:.3f} mV")
+    if not any(decisions):
+        raise OffsetWindowError(f"trip point above the window {low * 1e3:.3f} to {high * 1e3:.3f} mV")
+    return bounds
 
 
 def replay(cycles, low, high, steps):
@@ -493,13 +580,21 @@ def read_searches(log, plan, vdd, label):
         if [cycle.role for cycle in cycles[:settle]] != ["settle"] * settle:
             raise BenchError(f"{label}: word {search.word} does not begin with {settle} settling cycles")
         try:
-            bounds = replay(cycles[settle - 1:], low, high, search.window.steps)
+            if search.both:
+                bounds = replay(cycles[settle - 1:], low, high, search.window.steps)
+                found = bounds[0] + bounds[1]
+            else:
+                bounds = replay_single(cycles[settle - 1:], low, high, search.window.steps)
+                found = bounds
         except BenchError as error:
             raise type(error)(f"{label}: trim word {search.word}: {error}") from None
         logged = log.trips[index][1]
-        if max(abs(a - b) for a, b in zip(bounds[0] + bounds[1], logged)) > LEVEL_TOLERANCE:
+        if len(logged) != len(found) or max(abs(a - b) for a, b in zip(found, logged)) > LEVEL_TOLERANCE:
             raise BenchError(f"{label}: the trip line of word {search.word} does not match its cycles")
-        results.append(TripPoints(search.word, sum(bounds[0]) / 2, sum(bounds[1]) / 2))
+        if search.both:
+            results.append(TripPoints(search.word, sum(bounds[0]) / 2, sum(bounds[1]) / 2))
+        else:
+            results.append(TripPoints(search.word, sum(bounds) / 2, sum(bounds) / 2, both=False))
     return results
 
 
@@ -573,8 +668,30 @@ def run_deck(deck, folder, label):
 
 def report_trips(label, trips):
     for trip in trips:
-        print(f"offset {label}: trim {trip.word:2d} trip after 0 {trip.after_zero * 1e3:+.3f} mV, "
-              f"after 1 {trip.after_one * 1e3:+.3f} mV, mean {trip.mean * 1e3:+.3f} mV", flush=True)
+        if trip.both:
+            print(f"offset {label}: trim {trip.word:2d} trip after 0 {trip.after_zero * 1e3:+.4f} mV, "
+                  f"after 1 {trip.after_one * 1e3:+.4f} mV, mean {trip.mean * 1e3:+.4f} mV", flush=True)
+        else:
+            print(f"offset {label}: trim {trip.word:2d} trip {trip.mean * 1e3:+.3f} mV", flush=True)
+
+
+def measure_memory(folder, header, netlist, vref, vdd, temp, reltol=RELTOL):
+    """Both held-state trip points of trim word 16 on the core at this corner, for the model.
+
+    The deck is the offset bench's own, so the core draws its mismatch as that bench's core does.
+    """
+    plan = memory_plan()
+    deck = folder / "memory.sp"
+    deck.write_text(offset_deck("Comparator memory", header, netlist, vref, plan, vdd, temp, reltol))
+    log = parse_log(run_deck(deck, folder, "memory"))
+    check_conditions(log, vdd, temp, "memory")
+    trips = read_searches(log, plan, vdd, "memory")
+    report_trips("memory", trips)
+    return trips[-1]
+
+
+def same_conditions(vdd, temp):
+    return abs(vdd - ROOM_VDD) < 1e-9 and abs(temp - ROOM_TEMP) < 1e-9
 
 
 def main(argv=None):
@@ -605,6 +722,7 @@ def main(argv=None):
     check_conditions(room, ROOM_VDD, ROOM_TEMP, "room")
     trips = read_searches(room, plan, ROOM_VDD, "room")
     report_trips("room", trips)
+    room_untrimmed = trips[0]
 
     # table by superposition of the bit weights
     table, weights = superpose({trip.word: trip.mean for trip in trips})
@@ -620,9 +738,10 @@ def main(argv=None):
           f"words {result.negative_word} and {result.positive_word}, chose {result.word} "
           f"in {result.count} conversions", flush=True)
 
-    # before and after trim at the corner
+    # before and after trim at the corner; at 27 C and 1.2 V the room deck has word 16 already
     print(f"offset: corner {os.environ.get('SIGNOFF_CORNER', '?')} at {temp:g} C and {vdd:g} V", flush=True)
-    plan = corner_plan(result.word)
+    shared = same_conditions(vdd, temp)
+    plan = corner_plan(result.word, untrimmed=not shared)
     deck = folder / "corner.sp"
     deck.write_text(offset_deck("Comparator offset, before and after trim", header, netlist, vref, plan, vdd, temp,
                                 args.reltol, planted))
@@ -635,9 +754,10 @@ def main(argv=None):
     report_trips("corner", trips)
     print(f"offset: {cpu_seconds() - started:.0f} CPU s in ngspice", flush=True)
 
-    before, after = trips
+    before, after = (room_untrimmed, trips[0]) if shared else trips
     print(f"before_mv = {before.mean * 1e3:.4f}")
     print(f"after_mv = {after.mean * 1e3:.4f}")
+    print(f"memory_mv = {after.memory * 1e3:.4f}")
     print(f"trim_conversions = {result.count}")
     print(f"trim_word = {result.word}")
     return 0

@@ -5,9 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .decks import BenchError, run_ngspice
+from .decks import BenchError, run_ngspice, signoff_float
 from .frontend import FRONTEND_CODE, PATHS, TABLE_SPAN_V, TABLE_STEPS, frontend_circuit, frontend_deck, parse_offsets
 from .model import Params
+from .offset import ROOM_TEMP, ROOM_VDD, measure_memory
 from .readout import BITS, CODES
 from .trim import BIT_WORDS, TRIM_WORDS, table_from_bit_words
 from .waveform import read_wrdata
@@ -156,10 +157,13 @@ def measure_weights(folder, header, netlist, root, vdd, vref):
     return weights_from_carries(carries, share), share
 
 
-def measure_trim_table(folder, path_name, header, netlist, root, vdd, vref):
-    """Front-end offset of every trim word in volts, from BIT_WORDS by superposition."""
-    deck = folder / f"trim_table_{path_name}.sp"
-    deck.write_text(frontend_deck(path_name, header, netlist, root, vdd, vref, search="table"))
+def measure_trim_table(folder, path_name, header, netlist, root, vdd, vref, temp=None, tag=""):
+    """Front-end offset of every trim word in volts, from BIT_WORDS by superposition.
+
+    temp, when given, replaces the corner's temperature, and tag names the deck.
+    """
+    deck = folder / f"trim_table_{path_name}{tag}.sp"
+    deck.write_text(frontend_deck(path_name, header, netlist, root, vdd, vref, search="table", temp=temp))
     offsets = parse_offsets(run_ngspice(deck, folder))
     missing = [word for word in BIT_WORDS if word not in offsets]
     if missing:
@@ -171,6 +175,20 @@ def measure_trim_table(folder, path_name, header, netlist, root, vdd, vref):
         if abs(offsets[word]) >= edge:
             raise BenchError(f"front-end offset at trim word {word} reads {offsets[word]} mV, at the window edge")
     return table_from_bit_words({word: 1e-3 * offsets[word] for word in BIT_WORDS}), offsets
+
+
+def room_trim_offset(folder, path_name, header, netlist, root, vref, weights):
+    """The model's trim offsets at the production trim's 27 C and 1.2 V, on this corner's process and sample.
+
+    The front end draws the same mismatch as at the corner, because the deck's text is the same
+    but for its source levels and temperature. Bit 9's weight is this corner's.
+    """
+    transitions, measured = measure_trim_table(folder, path_name, header, netlist, root, ROOM_VDD, vref,
+                                               temp=ROOM_TEMP, tag="_room")
+    ideal = FRONTEND_CODE * vref / CODES
+    print("params: front-end offset at 27 C and 1.2 V at words "
+          + ", ".join(f"{word} {measured[word]:.3f}" for word in BIT_WORDS) + " mV", flush=True)
+    return [weights[BITS - 1] - ideal - transition for transition in transitions]
 
 
 def bench_deck(name, header, netlist, root, replace=()):
@@ -215,7 +233,9 @@ def write_params(folder, path_name, header, netlist, root, vdd, vref, seed, tabl
     draws the whole circuit's mismatch. The front-end offset at a trim word is
     measured at the static code FRONTEND_CODE, so the model's offset there is
     the weight of bit 9 less the transition found, less the ideal level. Without
-    table the offsets are left at zero, which moves no code width.
+    table the offsets are left at zero, which moves no code width. The noise,
+    the decision memory and the range trip point come from the block decks of
+    the noise, offset and range benches, each of which draws its own mismatch.
     """
     lsb = vref / CODES
     print(f"params: DAC weights from the front end", flush=True)
@@ -232,11 +252,14 @@ def write_params(folder, path_name, header, netlist, root, vdd, vref, seed, tabl
         print("params: front-end offset at words " + ", ".join(f"{word} {measured[word]:.3f}" for word in BIT_WORDS)
               + " mV", flush=True)
 
-    print("params: comparator noise and range trip point", flush=True)
+    print("params: comparator noise, memory and range trip point", flush=True)
     noise = measure_noise(folder, header, netlist, root)
+    memory = measure_memory(folder, header, netlist, vref, vdd, signoff_float("SIGNOFF_TEMP")).memory
     range_offset = measure_range_offset(folder, header, netlist, root, PATHS[path_name]["threshold"])
-    print(f"params: noise {1e3 * noise:.4f} mV rms, range offset {1e3 * range_offset:.3f} mV", flush=True)
+    print(f"params: noise {1e3 * noise:.4f} mV rms, memory {1e3 * memory:+.4f} mV, "
+          f"range offset {1e3 * range_offset:.3f} mV", flush=True)
     params = Params(vref=vref, dac_weight=weights, trim_offset=trim_offset, comparator_noise=noise,
-                    range_offset=range_offset, range_noise=0.0, track_tau=TRACK_TAU, seed=seed)
+                    decision_memory=memory, range_offset=range_offset, range_noise=0.0, track_tau=TRACK_TAU,
+                    seed=seed)
     params.write(folder / PARAMS_FILE)
     return params
