@@ -207,16 +207,29 @@ xr2 xb clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xr3 oa clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xr4 ob clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* NOR set-reset latch, holds through reset
-* hq = nor(ob, hqb), hqb = nor(oa, hq)
-xn1p1 n1 ob vdda vdda sg13_lv_pmos w=1u l=0.13u
-xn1p2 hq hqb n1 vdda sg13_lv_pmos w=1u l=0.13u
-xn1n1 hq ob vss vss sg13_lv_nmos w=0.5u l=0.13u
-xn1n2 hq hqb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xn2p1 n2 oa vdda vdda sg13_lv_pmos w=1u l=0.13u
-xn2p2 hqb hq n2 vdda sg13_lv_pmos w=1u l=0.13u
-xn2n1 hqb oa vss vss sg13_lv_nmos w=0.5u l=0.13u
-xn2n2 hqb hq vss vss sg13_lv_nmos w=0.5u l=0.13u
+* set inverters
+* The set-reset latch is driven through matched inverters, so that oa and ob see the same gate
+* charge whatever decision is held. Driven straight from oa and ob, a NOR latch loaded the side of
+* its low output more and moved the trip point by 0.09 to 0.31 mV with the held decision.
+* 1u/0.5u matches the output buffers.
+xia_p oab oa vdda vdda sg13_lv_pmos w=1u l=0.13u
+xia_n oab oa vss vss sg13_lv_nmos w=0.5u l=0.13u
+xib_p obb ob vdda vdda sg13_lv_pmos w=1u l=0.13u
+xib_n obb ob vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* NAND set-reset latch, holds through reset
+* oab and obb rest high while oa and ob are reset. oa rising sets hq and ob rising clears it, as
+* in the NOR latch before.
+* hq = nand(oab, hqb), hqb = nand(obb, hq)
+* series NMOS at twice the inverter width
+xn1p1 hq oab vdda vdda sg13_lv_pmos w=1u l=0.13u
+xn1p2 hq hqb vdda vdda sg13_lv_pmos w=1u l=0.13u
+xn1n1 hq oab n2 vss sg13_lv_nmos w=1u l=0.13u
+xn1n2 n2 hqb vss vss sg13_lv_nmos w=1u l=0.13u
+xn2p1 hqb obb vdda vdda sg13_lv_pmos w=1u l=0.13u
+xn2p2 hqb hq vdda vdda sg13_lv_pmos w=1u l=0.13u
+xn2n1 hqb obb n1 vss sg13_lv_nmos w=1u l=0.13u
+xn2n2 n1 hq vss vss sg13_lv_nmos w=1u l=0.13u
 
 * output buffers
 xbq_p q hqb vdda vdda sg13_lv_pmos w=1u l=0.13u

@@ -195,15 +195,21 @@ vin_hg, with vthresh above it (0.75 V), and let the search call your tester
 once per conversion with a trim word and a level. The search then runs as
 follows:
 
-1. It bisects the 32 trim words for the sign change at the pedestal (five
-   conversions).
-2. It converts each of the two bracketing words at the pedestal if the
-   bisection has not already done so.
+1. It converts the pedestal at word 16 and predicts, from the code and the
+   trim step, the word nearest the sign change.
+2. It converts the pedestal at the predicted word, and walks on from each
+   reading's code until two neighbouring words read on either side of the
+   pedestal. Without noise this takes three conversions.
 3. It converts the two words in turn at half a trim step on either side of
-   the pedestal, and each reading votes for one of them. Alternating the two
-   probes cancels an error in the assumed step to first order.
-4. It stops when one word leads by three votes or after 12 conversions,
-   whichever comes first. A tie goes to the word nearer 16.
+   the pedestal, five times in all, and each reading votes for one of them.
+   Alternating the two probes cancels an error in the assumed step to first
+   order. The majority wins, and with an even vote count a tie goes to the
+   word nearer 16.
+
+The search always stops after its five votes, so ``result.count`` is what the
+channel needed and is not capped. About eight conversions are typical. On
+500 synthetic channels with 0.3 mV of noise and a step within 20 % of the
+assumed one it took 7 to 10 conversions (``tests/test_trim.py``).
 
 The search needs the trim step and its polarity, which come from
 characterisation of the front-end offset against trim word

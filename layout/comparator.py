@@ -39,8 +39,10 @@ LATCH_CROSS_P = dict(w=2, l=0.13, ng=1)
 LATCH_CROSS_N = dict(w=1, l=0.13, ng=1)
 LATCH_RESET = dict(w=0.5, l=0.13, ng=1)
 LATCH_CAP = dict(w=4, l=4)
-NOR_P = dict(w=1, l=0.13, ng=1)
-NOR_N = dict(w=0.5, l=0.13, ng=1)
+SET_P = dict(w=1, l=0.13, ng=1)
+SET_N = dict(w=0.5, l=0.13, ng=1)
+NAND_P = dict(w=1, l=0.13, ng=1)
+NAND_N = dict(w=1, l=0.13, ng=1)
 BUFFER_P = dict(w=1, l=0.13, ng=1)
 BUFFER_N = dict(w=0.5, l=0.13, ng=1)
 
@@ -53,8 +55,8 @@ PROBES = ["outp", "outn"]
 # A name ending in ".g" is the gate side of a cross-coupled net. It has its own spine on the far
 # side, joined to the net's spine by a Metal4 link, so that every channel track stays on one side.
 PAIRS = {("outn", "outp"): 1800, ("inp", "inn"): 4200, ("xa", "xb"): 2400, ("oa", "ob"): 1200,
-         ("ob.g", "oa.g"): 3600, ("hqb", "hq"): 3000, ("hq.g", "hqb.g"): 4200, ("cmp", "cmpb"): 4800,
-         ("n2", "n1"): 1800}
+         ("ob.g", "oa.g"): 3600, ("oab", "obb"): 2400, ("hq", "hqb"): 3000, ("hqb.g", "hq.g"): 4200,
+         ("cmpb", "cmp"): 4800, ("n2", "n1"): 1800}
 # nets that are their own mirror image, on the centre line or on two spines at the given distance
 CENTRED = {"clkb": 0, "latch": 600, "pre_tail": 0, "vbp": 0, "latch_tail": 0, "vdda": 5400, "vss": 6000}
 MIRROR = {**{a: b for a, b in PAIRS}, **{b: a for a, b in PAIRS}}
@@ -619,20 +621,26 @@ def latch_rows():
         (LATCH_CROSS_P, "ob.g", ["oa", "xa"]), (LATCH_PAIR, "outn", pair), (LATCH_TAIL, "clkb", tail),
         (LATCH_PAIR, "outp", pair_b), (LATCH_CROSS_P, "oa.g", ["xb", "ob"])], flip=True,
         order=["latch_tail", "xa", "oa", "vdda"], gate_order=["clkb", "outn", "ob.g"])
+    # The NAND latch that oa sets lies on the left, so cmpb is drawn on the left and cmp on the right.
     logic_p = mos_row("latch_logic_p", "pmos", [
-        (BUFFER_P, "hqb", ["vdda", "cmp"]), (NOR_P, "hq.g", ["hqb", "n2"]), (NOR_P, "oa", ["n2", "vdda"]),
+        (BUFFER_P, "hq", ["vdda", "cmpb"]), (NAND_P, "hqb.g", ["hq", "vdda"]), (NAND_P, "oab", ["vdda", "hq"]),
+        (SET_P, "oa", ["oab", "vdda"]),
         (LATCH_CLOCK_P, "latch", clock_p),
-        (NOR_P, "ob", ["vdda", "n1"]), (NOR_P, "hqb.g", ["n1", "hq"]), (BUFFER_P, "hq", ["cmpb", "vdda"])],
-        tap="n", well="vdda", order=["vdda", "clkb", "n2", "hqb", "cmp"], gate_order=["latch", "oa", "hq.g", "hqb"])
+        (SET_P, "ob", ["vdda", "obb"]),
+        (NAND_P, "obb", ["hqb", "vdda"]), (NAND_P, "hq.g", ["vdda", "hqb"]), (BUFFER_P, "hqb", ["cmp", "vdda"])],
+        tap="n", well="vdda", order=["vdda", "clkb", "oab", "hq", "cmpb"], gate_order=["latch", "oa", "oab", "hqb.g", "hq"])
     logic_n = mos_row("latch_n", "nmos", [
-        (BUFFER_N, "hqb", ["vss", "cmp"]), (NOR_N, "hq.g", ["hqb", "vss"]), (NOR_N, "oa", ["vss", "hqb"]),
+        (BUFFER_N, "hq", ["vss", "cmpb"]), (NAND_N, "hqb.g", ["vss", "n2"]), (NAND_N, "oab", ["n2", "hq"]),
+        (SET_N, "oa", ["oab", "vss"]),
         (LATCH_RESET, "clkb", ["oa", "vss"]), (LATCH_CROSS_N, "ob.g", ["vss", "oa"]),
         (LATCH_RESET, "clkb", ["xa", "vss"]),
         (LATCH_CLOCK_N, "latch", clock_n),
         (LATCH_RESET, "clkb", ["vss", "xb"]), (LATCH_CROSS_N, "oa.g", ["ob", "vss"]),
         (LATCH_RESET, "clkb", ["vss", "ob"]),
-        (NOR_N, "ob", ["hq", "vss"]), (NOR_N, "hqb.g", ["vss", "hq"]), (BUFFER_N, "hq", ["cmpb", "vss"])],
-        tap="p", order=["vss", "clkb", "xa", "oa", "hqb", "cmp"], gate_order=["latch", "clkb", "ob.g", "oa", "hq.g", "hqb"])
+        (SET_N, "ob", ["vss", "obb"]),
+        (NAND_N, "obb", ["hqb", "n1"]), (NAND_N, "hq.g", ["n1", "vss"]), (BUFFER_N, "hqb", ["cmp", "vss"])],
+        tap="p", order=["vss", "clkb", "xa", "oa", "oab", "hq", "cmpb"],
+        gate_order=["latch", "clkb", "ob.g", "oa", "oab", "hqb.g", "hq"])
     return inputs, logic_p, logic_n
 
 

@@ -11,6 +11,7 @@ PAIRS = [
     ("outn", "outp"),
     ("xlatch_xa", "xlatch_xb"),
     ("xlatch_oa", "xlatch_ob"),
+    ("xlatch_oab", "xlatch_obb"),
     ("xlatch_n2", "xlatch_n1"),
     ("xlatch_hqb", "xlatch_hq"),
     ("cmp", "cmpb"),

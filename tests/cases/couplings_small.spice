@@ -22,4 +22,6 @@ Cw17 outn vss 2e-15
 Cw18 inp vss 1e-15
 Cw19 inn vss 1e-15
 Cw20 xlatch_xa xlatch_hq 0.2f
+Cw21 xlatch_oab vss 1e-15
+Cw22 xlatch_obb vss 1e-15
 .ends comparator
