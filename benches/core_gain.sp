@@ -2,12 +2,11 @@ Preamplifier gain of the comparator core
 
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/comparator.spice
+.include $ROOT/cells/vcm.spice
 
 * The latch clock is held low, so the latch stays in reset and its input pair
 * loads the preamp outputs as it does before each decision. The trim word is at
 * code 16 and the trim DAC loop is closed outside the core, as at the top level.
-
-.param vcm=0.4
 
 vsupply supply 0 {vdd}
 rsupply supply vdda 1
@@ -16,14 +15,15 @@ rref refsrc refmid 50
 lref refmid vref 2n
 
 xbias vbp vbn vref vdda 0 bias
+xvcm vcm vref vdda 0 vcm
 xcore inp inn latch trim4 trim3 trim2 trim1 trim0 vbp vbn vref trim_gate trim_gate cmp cmpb vdda 0 comparator
 ccmp cmp 0 8f
 ccmpb cmpb 0 4f
 
-* differential ac of 1 V split over the two inputs
-vinp inpsrc 0 dc {vcm} ac 0.5
+* differential ac of 1 V split over the two inputs, on the macro's common mode
+vinp inpsrc vcm dc 0 ac 0.5
 rinp inpsrc inp 1k
-vinn innsrc 0 dc {vcm} ac 0.5 180
+vinn innsrc vcm dc 0 ac 0.5 180
 rinn innsrc inn 1k
 
 vclock clocksrc 0 0

@@ -8,8 +8,6 @@ Comparator decision time at 0.4 mV overdrive
 * decision_ns runs from the latch clock's rising half-supply point to cmp or
 * cmpb crossing half supply, whichever decision is the slower of the two.
 
-.param vcm=0.4
-
 vsupply supply 0 {vdd}
 rsupply supply vdda 1
 vrefsrc refsrc 0 {vref}
@@ -17,14 +15,16 @@ rref refsrc refmid 50
 lref refmid vref 2n
 
 xbias vbp vbn vref vdda 0 bias
+xvcm vcm vref vdda 0 vcm
 xcore inp inn latch trim4 trim3 trim2 trim1 trim0 vbp vbn vref trim_gate trim_gate cmp cmpb vdda 0 comparator
 * logic input plus wire, as in the top level
 ccmp cmp 0 8f
 ccmpb cmpb 0 4f
 
-vinp inpsrc 0 pwl(0 {vcm} 40n {vcm} 45n {vcm})
+* inputs on the macro's common mode, each source stepping its half of the difference
+vinp inpsrc vcm pwl(0 0 40n 0 45n 0)
 rinp inpsrc inp 1k
-vinn innsrc 0 pwl(0 {vcm} 40n {vcm} 45n {vcm})
+vinn innsrc vcm pwl(0 0 40n 0 45n 0)
 rinn innsrc inn 1k
 
 * two latch pulses of 31 ns, as in the frame
@@ -49,7 +49,6 @@ op
 let supply = @vsupply[dc]
 let halfv = supply / 2
 set half = "$&halfv"
-set vcm = 0.4
 destroy all
 
 * trip point by bisection on the second decision, 12 steps over +-20 mV
@@ -57,8 +56,8 @@ set lo = "-0.02"
 set hi = "0.02"
 repeat 12
   let vd = ($lo + $hi) / 2
-  let vp = $vcm + vd / 2
-  let vn = $vcm - vd / 2
+  let vp = vd / 2
+  let vn = -vd / 2
   alter @vinp[pwl] = [ 0 $&vp 40n $&vp 45n $&vp ]
   alter @vinn[pwl] = [ 0 $&vn 40n $&vn 45n $&vn ]
   set middle = "$&vd"
@@ -80,10 +79,10 @@ set worst = 0
 foreach dir 1 -1
   let vset = $trip - $dir * 0.02
   let vdec = $trip + $dir * 0.0004
-  let psetv = $vcm + vset / 2
-  let nsetv = $vcm - vset / 2
-  let pdecv = $vcm + vdec / 2
-  let ndecv = $vcm - vdec / 2
+  let psetv = vset / 2
+  let nsetv = -vset / 2
+  let pdecv = vdec / 2
+  let ndecv = -vdec / 2
   alter @vinp[pwl] = [ 0 $&psetv 40n $&psetv 45n $&pdecv ]
   alter @vinn[pwl] = [ 0 $&nsetv 40n $&nsetv 45n $&ndecv ]
   tran 0.02n 95n

@@ -13,9 +13,6 @@ Comparator input-referred noise (estimate)
 * only adds to it. Both are an estimate, not a transient noise run; input_mv is
 * their root sum of squares.
 
-* not named vcm: with the vcm cell in the same netlist, ngspice reads no .param of that name
-.param vcm_level=0.4
-
 vsupply supply 0 {vdd}
 rsupply supply vdda 1
 vrefsrc refsrc 0 {vref}
@@ -23,15 +20,15 @@ rref refsrc refmid 50
 lref refmid vref 2n
 
 xbias vbp vbn vref vdda 0 bias
+xvcm vcm vref vdda 0 vcm
 xcore inp inn latch trim4 trim3 trim2 trim1 trim0 vbp vbn vref trim_gate trim_gate cmp cmpb vdda 0 comparator
 ccmp cmp 0 8f
 ccmpb cmpb 0 4f
 
-* differential input, ac 1 V on the positive side only
-vinp inpsrc 0 dc {vcm_level} ac 1
+* differential input on the macro's common mode, ac 1 V on the positive side only
+vinp inpsrc vcm dc 0 ac 1
 rinp inpsrc inp 1k
-vinn innsrc 0 dc {vcm_level}
-rinn innsrc inn 1k
+rinn vcm inn 1k
 
 vclock latch 0 0
 

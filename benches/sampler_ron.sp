@@ -6,7 +6,7 @@ vsel_hg sel_hg 0 {vdd}
 vsel_lg sel_lg 0 0
 vtrk trk 0 {vdd}
 vts ts 0 {vdd}
-vcm vcm 0 {vdd/3}
+vcm vcm 0 0
 vref vref 0 {vref}
 vdac9 dac9 0 0
 vdac8 dac8 0 0
@@ -31,6 +31,11 @@ vrefside ref vcm dc 1m
 xdut vin_hg vin_lg sel_hg sel_lg trk ts dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + top ref b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd vcm vref vdda 0 sampler
 
+* the macro's common mode, unloaded
+* The probes draw microamps, which the divider's high resistance cannot source, so the top-plate
+* switch is driven from a source set to the vcm cell's own level at this supply and corner.
+xvcm vcmcell vref vdda 0 vcm
+
 * one off T-switch, input at vdda, bus side held by vleak
 voffin offin 0 {vdd}
 voffsel offsel 0 0
@@ -39,6 +44,13 @@ xoff offin offbus offsel vdda 0 sampler_tswitch
 
 .control
 set num_threads=1
+
+* set the top plate's source to the vcm cell's level
+op
+let level = v(vcmcell)
+alter vcm dc = $&level
+echo "vcm_v = $&level"
+destroy all
 
 * Sweep twice with opposite probe voltages and use only the differences. The bus also carries
 * leakage that never passes the probe (off vref switches through the bit TGs, the off path,

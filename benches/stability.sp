@@ -1,7 +1,5 @@
 Trim DAC reference loop stability
 
-.param vcm=0.4
-
 * supplies and reference
 vsupply supply 0 {vdd}
 rsupply supply vdda 1
@@ -11,16 +9,15 @@ lref refmid vref 2n
 
 * bias and core, latch in reset
 xbias vbp vbn vref vdda 0 bias
+xvcm vcm vref vdda 0 vcm
 xcore inp inn latch trim4 trim3 trim2 trim1 trim0 vbp vbn vref amp_out unit_gate cmp cmpb vdda 0 comparator
 ccmp cmp 0 10f
 ccmpb cmpb 0 10f
 vclock latch 0 0
 
-* both inputs at vcm
-vinp inpsrc 0 {vcm}
-rinp inpsrc inp 1k
-vinn innsrc 0 {vcm}
-rinn innsrc inn 1k
+* both inputs on the macro's common mode
+rinp vcm inp 1k
+rinn vcm inn 1k
 
 * trim word 16 to start
 vtrim4 trim4 0 {vdd}

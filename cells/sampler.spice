@@ -87,12 +87,15 @@ xts1 ts tsb vdda vss sampler_inv wn=0.5u wp=1u
 xts2 tsb tsd vdda vss sampler_inv wn=2u wp=4u
 
 * Top-plate and reference switches
-* Both sit at vcm, about 0.4 V, so an NMOS at L = 0.5 um is enough. The reference switch is scaled
-* so that the charge that each injects gives the same step on both comparator inputs. Its width
-* follows the front-end offset at trim 16 with the drawn core: 1.8, 2.4 and 2.8 um gave -0.89,
-* +1.45 and +3.05 mV at ff_hot, and 2.1 um leaves -0.14 to +0.33 mV over the corners.
-xmtop top tsd vcm vss sg13_lv_nmos w=8u l=0.5u
-xmref ref tsd vcm vss sg13_lv_nmos w=2.1u l=0.5u
+* Both sit at vcm, 0.43 to 0.53 V, so an NMOS is enough. The first trials of a full-scale input
+* take the top plate to about 90 mV at 1.08 V, and briefly below vss while the bottom plates
+* change over, where the off switch, gate at vss, conducts in weak inversion. The minimum length
+* has the highest threshold in this process and leaks 8 times less than L = 0.5 um at ff and 85 C,
+* so both switches are drawn at 0.13 um. The reference switch is scaled so that the charge that
+* each injects gives the same step on both comparator inputs. At 2.1 um the front-end offset at
+* trim 16 reads -0.23 to +0.14 mV over the corners at this length, so it was not retuned.
+xmtop top tsd vcm vss sg13_lv_nmos w=8u l=0.13u
+xmref ref tsd vcm vss sg13_lv_nmos w=2.1u l=0.13u
 
 * Bottom-plate phase, delayed past the sampling instant
 xtrk trk trkd trkdb vdda vss sampler_delay wn=2u wp=4u

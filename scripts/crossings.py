@@ -55,6 +55,16 @@ class Bench:
     name: str
     figures: tuple
     points: tuple = ((),)
+    crossings: tuple = ()
+    minutes: float = 0
+
+
+# whole-circuit conversion near full scale on the low-gain path, three frames
+FULLSCALE_INPUTS = (0.78, 0.795, 0.8)
+FULLSCALE_FRAMES = len(FULLSCALE_INPUTS)
+FULLSCALE_COLUMNS = ["dout10", "dout9", "dout8", "dout7", "dout6", "dout5", "dout4", "dout3", "dout2", "dout1",
+                     "dout0", "valid", "src_hg", "src_lg", "src_th", "xdut.ts"]
+TOP_FILES = ("cells/slaqo.spice", "cells/slaqo_cosim.spice", "build/logic/sar_logic_cosim.spice")
 
 
 BENCHES = (
@@ -65,7 +75,11 @@ BENCHES = (
     Bench("latch", ("decision_ns",)),
     Bench("offset", ("before_mv", "after_mv")),
     Bench("range", ("trip_mv",), ((("vthresh", 0.5),), (("vthresh", 0.75),))),
+    Bench("fullscale_lg", ("error_lsb",), crossings=("ff_hot_low",), minutes=60),
 )
+
+# rows judged here on a bench of this script, from a row of the configuration with its figure renamed
+OWN_ROWS = {"fullscale_lg": ("convert_corners", "fullscale_lg.error_lsb")}
 
 ROWS = (
     "bias_startup",
@@ -78,6 +92,7 @@ ROWS = (
     "offset_untrimmed",
     "offset_trimmed",
     "path_select",
+    "fullscale_lg",
 )
 
 # ngspice messages after which a run's figures cannot be trusted
@@ -107,6 +122,7 @@ class Run:
     bench: Bench
     point: tuple
     folder: Path
+    temp: float
     figures: dict = dataclasses.field(default_factory=dict)
     failure: str = ""
     cpu_seconds: float = 0.0
@@ -118,8 +134,8 @@ class Run:
         return " ".join(filter(None, [self.crossing.name, self.bench.name, at]))
 
 
-def header(crossing, options, pdk_root):
-    """Model sections, options, temperature and parameters of one crossing."""
+def header(crossing, options, pdk_root, temp=None):
+    """Model sections, options, temperature and parameters of one crossing; temp replaces its own."""
     models = Path(pdk_root) / MODELS
     process = crossing.process
     sections = [
@@ -133,7 +149,7 @@ def header(crossing, options, pdk_root):
     lines = [f".lib {models / name} {section}" for name, section in sections]
     lines.append(f".include {models / 'sg13g2_bondpad.lib'}")
     lines.append(f".option seed=1 {options}".rstrip())
-    lines.append(f".temp {crossing.temp:g}")
+    lines.append(f".temp {crossing.temp if temp is None else temp:g}")
     lines.append(f".param vdd={crossing.vdd:g}")
     lines.append(".param vref=0.8")
     return "\n".join(lines) + "\n"
@@ -186,6 +202,18 @@ def cell_files(root, config):
     return owners
 
 
+def top_files(root):
+    """{subcircuit: file} for the top level and the co-simulated logic, which whole-circuit decks place."""
+    owners = {}
+    for name in TOP_FILES:
+        path = Path(root) / name
+        if not path.is_file():
+            raise RunError(f"{path} is missing (make logic builds the logic netlist)")
+        for subcircuit in re.findall(r"(?im)^\.subckt\s+(\S+)", path.read_text()):
+            owners[subcircuit.lower()] = path
+    return owners
+
+
 def cells_for(deck, owners):
     """Cell files that a deck needs, with the ones that those files place in turn."""
     needed = []
@@ -203,6 +231,90 @@ def cells_for(deck, owners):
         raise RunError("the deck places no cell of the library")
     order = list(dict.fromkeys(owners.values()))
     return sorted(needed, key=order.index)
+
+
+def bench_temperature(bench, rows):
+    """The temperature that the rows of a bench ask for with at = {temp = T}, or None for the crossing's own."""
+    asked = set()
+    for row in rows.values():
+        if row.get("figure", "").split(".")[0] != bench.name or "temp" not in row.get("at", {}):
+            continue
+        temp = row["at"]["temp"]
+        if isinstance(temp, list):
+            if len(temp) != 1:
+                raise RunError(f"row {row['name']} asks for {len(temp)} temperatures, and a crossing runs one")
+            temp = temp[0]
+        asked.add(float(temp))
+    if len(asked) > 1:
+        raise RunError(f"the rows of bench {bench.name} ask for temperatures {sorted(asked)}")
+    return asked.pop() if asked else None
+
+
+def fullscale_deck(root):
+    """Whole-circuit deck: the bench sources, vin_hg at vdda, and one low-gain frame at each input."""
+    sources = (Path(root) / "benches/sources.inc").read_text()
+    if re.search(r"(?im)^\s*\.(lib|include)\b", sources):
+        raise RunError("benches/sources.inc includes another file")
+    steps = []
+    for frame, vin in enumerate(FULLSCALE_INPUTS):
+        if frame:
+            steps += [f"{frame * 1000 - 150}n {FULLSCALE_INPUTS[frame - 1]:g}", f"{frame * 1000 - 149}n {vin:g}"]
+        else:
+            steps.append(f"0 {vin:g}")
+    stop = FULLSCALE_FRAMES * 1000 + 300
+    columns = " ".join(f"v({name})" for name in FULLSCALE_COLUMNS)
+    lines = [
+        "Slaqo whole-circuit conversion near full scale on the low-gain path",
+        sources,
+        "xdut vdda vddd 0 vref vin_hg vin_lg vthresh clk rst_n start trim4 trim3 trim2 trim1 trim0",
+        "+ dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid slaqo_cosim",
+        "",
+        "* vin_hg at vdda sets the range flag, so every frame converts vin_lg",
+        "vhg src_hg 0 dc {vdd}",
+        f"vlg src_lg 0 pwl({' '.join(steps)})",
+        "vth src_th 0 dc 0.7",
+        "vtrim4 src_trim4 0 dc {vdd}",
+        "vtrim3 src_trim3 0 dc 0",
+        "vtrim2 src_trim2 0 dc 0",
+        "vtrim1 src_trim1 0 dc 0",
+        "vtrim0 src_trim0 0 dc 0",
+        "",
+        ".option method=gear reltol=1e-5 klu",
+        f".tran 1n {stop}n",
+        ".control",
+        "set num_threads=1",
+        "set xtrtol=7",
+        f"save {columns}",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"wrdata fullscale.dat {columns}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def fullscale_figures(folder, vdd, vref):
+    """Each word of the full-scale run and error_lsb, the largest code error against its input."""
+    from slaqo.frames import read_words, sampling_instants, word_errors
+    from slaqo.waveform import WaveformError, read_wrdata
+
+    try:
+        data = read_wrdata(Path(folder) / "fullscale.dat", required=FULLSCALE_COLUMNS)
+        words = read_words(data, vdd)
+        if len(words) != FULLSCALE_FRAMES:
+            raise RunError(f"{len(words)} words read, {FULLSCALE_FRAMES} expected")
+        errors = word_errors(words, sampling_instants(data, vdd), data, vref)
+    except WaveformError as error:
+        raise RunError(str(error)) from None
+    figures = {"error_lsb": [max(errors)]}
+    for frame, ((_, flag, code), error) in enumerate(zip(words, errors)):
+        figures[f"word{frame}_range"] = [float(flag)]
+        figures[f"word{frame}_code"] = [float(code)]
+        figures[f"word{frame}_error_lsb"] = [error]
+    return figures
 
 
 def deck_body(text, point):
@@ -294,8 +406,10 @@ def run_one(run, cells, deck, head, init, minutes, printer):
     try:
         (run.folder / ".spiceinit").write_text(init)
         (run.folder / "cells.spice").write_text(cells)
-        title = f"* {run.bench.name} at {run.crossing}\n"
+        title = f"* {run.bench.name} at {run.crossing}{'' if run.temp == run.crossing.temp else f', run at {run.temp:g} C'}\n"
         (run.folder / "run.sp").write_text(title + head + ".include cells.spice\n" + deck_body(deck, run.point) + ".end\n")
+        if "$ROOT" in deck:
+            raise RunError("the deck names $ROOT, which the runner does not set")
         printer(f"start {run.label}")
         command = ["ngspice", "-b", "run.sp"]
         if shutil.which("stdbuf"):
@@ -304,7 +418,7 @@ def run_one(run, cells, deck, head, init, minutes, printer):
         with open(log, "w") as output:
             process = subprocess.Popen(command, cwd=run.folder, stdout=output, stderr=subprocess.STDOUT,
                                        stdin=subprocess.DEVNULL, env=environment)
-            timer = threading.Timer(minutes * 60, process.kill)
+            timer = threading.Timer((run.bench.minutes or minutes) * 60, process.kill)
             timer.start()
             try:
                 _, status, usage = os.wait4(process.pid, 0)
@@ -315,9 +429,12 @@ def run_one(run, cells, deck, head, init, minutes, printer):
         text = log.read_text(errors="replace")
         run.warnings = len(re.findall(r"(?im)^.*\bwarning\b", text))
         if process.returncode < 0:
-            raise RunError(f"ngspice was stopped after {minutes} minutes")
-        check_log(text, process.returncode, run.crossing.temp)
-        run.figures = read_figures(text, run.bench.figures)
+            raise RunError(f"ngspice was stopped after {run.bench.minutes or minutes} minutes")
+        check_log(text, process.returncode, run.temp)
+        if run.bench.name == "fullscale_lg":
+            run.figures = fullscale_figures(run.folder, run.crossing.vdd, 0.8)
+        else:
+            run.figures = read_figures(text, run.bench.figures)
         shown = ", ".join(f"{name} {run.figures[name][-1]:.4g}" for name in run.bench.figures)
         noted = f", {run.warnings} warning lines" if run.warnings else ""
         printer(f"done  {run.label}: {shown} ({run.cpu_seconds:.1f} CPU s{noted})")
@@ -384,14 +501,21 @@ def main(argv=None):
     try:
         config = tomllib.loads((ROOT / CONFIG).read_text())
         rows = load_rows(ROOT, CONFIG)
+        for name, (base, figure) in OWN_ROWS.items():
+            if base not in rows:
+                raise RunError(f"row {base} is not in {CONFIG}")
+            rows[name] = dict(rows[base], name=name, figure=figure)
         missing = [name for name in ROWS if name not in rows]
         if missing:
             raise RunError(f"rows {', '.join(missing)} are not in {CONFIG}")
-        owners = cell_files(ROOT, config)
+        owners = cell_files(ROOT, config) | top_files(ROOT)
         options = config.get("spice", {}).get("options", "")
         init = spiceinit(pdk_root)
-        decks = {bench.name: (ROOT / f"benches/{bench.name}.sp").read_text() for bench in benches}
-        inputs = {f"benches/{name}.sp": fingerprint(text) for name, text in decks.items()}
+        decks = {bench.name: fullscale_deck(ROOT) if bench.name == "fullscale_lg"
+                 else (ROOT / f"benches/{bench.name}.sp").read_text() for bench in benches}
+        inputs = {("scripts/crossings.py" if name == "fullscale_lg" else f"benches/{name}.sp"): fingerprint(text)
+                  for name, text in decks.items()}
+        temps = {bench.name: bench_temperature(bench, rows) for bench in benches}
         cells = {}
         for bench in benches:
             texts = {path: path.read_text() for path in cells_for(decks[bench.name], owners)}
@@ -405,11 +529,14 @@ def main(argv=None):
     runs = []
     for crossing in crossings:
         for bench in benches:
+            if bench.crossings and crossing.name not in bench.crossings:
+                continue
+            temp = crossing.temp if temps[bench.name] is None else temps[bench.name]
             for point in bench.points:
                 folder = out / crossing.name / bench.name
                 if point != ():
                     folder = folder / "_".join(f"{name}_{value:g}" for name, value in point)
-                runs.append(Run(crossing, bench, point, folder))
+                runs.append(Run(crossing, bench, point, folder, temp))
     print(f"crossings: {len(runs)} runs, {args.jobs} at a time, records in {out.relative_to(ROOT)}", flush=True)
     lock = threading.Lock()
     count = iter(range(1, 2 * len(runs) + 1))
@@ -420,9 +547,9 @@ def main(argv=None):
 
     started = time.time()
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        heads = {crossing.name: header(crossing, options, pdk_root) for crossing in crossings}
         jobs = [pool.submit(run_one, run, cells[run.bench.name], decks[run.bench.name],
-                            heads[run.crossing.name], init, args.minutes, printer) for run in runs]
+                            header(run.crossing, options, pdk_root, run.temp), init, args.minutes, printer)
+                for run in runs]
         for job in jobs:
             job.result()
 
@@ -437,6 +564,8 @@ def main(argv=None):
                  "stretch": bool(row.get("stretch")), "crossings": {}}
         for crossing in crossings:
             mine = [run for run in runs if run.crossing == crossing and run.bench.name == bench]
+            if not mine:
+                continue
             values = [math.nan] if any(run.failure for run in mine) else [v for run in mine for v in run.figures.get(figure, [math.nan])]
             worst, verdict = judge(values, row)
             entry["crossings"][crossing.name] = {"worst": worst, "verdict": verdict, "values": values}
@@ -451,7 +580,8 @@ def main(argv=None):
         "mismatch": "none: offset and range, which signoff runs over mismatch samples, run once at the nominal models",
         "crossings": {c.name: {"corner": str(c), "about": c.about} for c in crossings},
         "inputs": dict(sorted(inputs.items())),
-        "runs": [{"run": run.label, "folder": str(run.folder.relative_to(ROOT)), "cpu_seconds": round(run.cpu_seconds, 1),
+        "runs": [{"run": run.label, "folder": str(run.folder.relative_to(ROOT)), "temp": run.temp,
+                  "cpu_seconds": round(run.cpu_seconds, 1),
                   "warnings": run.warnings, "failure": run.failure, "figures": run.figures} for run in runs],
         "rows": judged,
     }

@@ -156,6 +156,60 @@ def test_cells_for_benches():
     sampler = crossings.cells_for((ROOT / "benches/sampler_ron.sp").read_text(), owners)
     assert [path.name for path in sampler] == ["sampler.spice"]
     noise = crossings.cells_for((ROOT / "benches/noise.sp").read_text(), owners)
-    assert sorted(path.name for path in noise) == ["bias.spice", "comparator.spice"]
+    assert sorted(path.name for path in noise) == ["bias.spice", "comparator.spice", "vcm.spice"]
     with pytest.raises(crossings.RunError):
         crossings.cells_for("Title\nr1 a 0 1k\n", owners)
+
+
+def test_header_temperature_override():
+    print("a bench run at 85 C at the slow and cold crossing")
+    lines = crossings.header(CROSSING["ss_cold_bcs"], "", "/opt/pdk", temp=85).splitlines()
+    assert ".temp 85" in lines and ".temp -40" not in lines
+    assert ".param vdd=1.08" in lines
+    assert ".temp -40" in crossings.header(CROSSING["ss_cold_bcs"], "", "/opt/pdk").splitlines()
+
+
+def test_bench_temperature_from_rows():
+    print("the temperature that a bench's rows ask for")
+    noise = crossings.Bench("noise", ("input_mv",))
+    latch = crossings.Bench("latch", ("decision_ns",))
+    rows = {"comparator_noise": {"name": "comparator_noise", "figure": "noise.input_mv", "at": {"temp": 85}},
+            "latch_decision": {"name": "latch_decision", "figure": "latch.decision_ns"}}
+    assert crossings.bench_temperature(noise, rows) == 85
+    assert crossings.bench_temperature(latch, rows) is None
+    rows["noise_cold"] = {"name": "noise_cold", "figure": "noise.input_mv", "at": {"temp": -40}}
+    with pytest.raises(crossings.RunError, match="temperatures"):
+        crossings.bench_temperature(noise, rows)
+    listed = {"noise_two": {"name": "noise_two", "figure": "noise.input_mv", "at": {"temp": [27, 85]}}}
+    with pytest.raises(crossings.RunError, match="2 temperatures"):
+        crossings.bench_temperature(noise, listed)
+    configured = crossings.load_rows(ROOT, crossings.CONFIG)
+    assert crossings.bench_temperature(noise, configured) == 85
+
+
+def test_fullscale_deck_inputs():
+    print("the full-scale deck steps vin_lg between frames and holds vin_hg at vdda")
+    deck = crossings.fullscale_deck(ROOT)
+    assert "vhg src_hg 0 dc {vdd}" in deck
+    assert "vlg src_lg 0 pwl(0 0.78 850n 0.78 851n 0.795 1850n 0.795 1851n 0.8)" in deck
+    assert ".tran 1n 3300n" in deck
+    assert crossings.deck_body(deck, ()).count("slaqo_cosim") == 1
+
+
+def test_fullscale_figures_known_answer():
+    print("words of a synthetic full-scale run, the last one 4 LSB low")
+    figures = crossings.fullscale_figures(CASES / "crossings_fullscale", 1.08, 0.8)
+    assert [figures[f"word{frame}_code"][0] for frame in range(3)] == [998, 1017, 1019]
+    assert [figures[f"word{frame}_range"][0] for frame in range(3)] == [1, 1, 1]
+    assert [figures[f"word{frame}_error_lsb"][0] for frame in range(3)] == [0, 0, 4]
+    assert figures["error_lsb"] == [4.0]
+    row = {"max": 3}
+    assert crossings.judge(figures["error_lsb"], row) == (4.0, "missed")
+
+
+def test_fullscale_figures_missing_fails():
+    print("a run with a word missing, and a run with no waveform")
+    with pytest.raises(crossings.RunError, match="2 words"):
+        crossings.fullscale_figures(CASES / "crossings_fullscale_short", 1.08, 0.8)
+    with pytest.raises(crossings.RunError, match="no waveform"):
+        crossings.fullscale_figures(CASES / "no_such_folder", 1.08, 0.8)
