@@ -154,7 +154,7 @@ def test_cells_for_benches():
     config = crossings.tomllib.loads((ROOT / crossings.CONFIG).read_text())
     owners = crossings.cell_files(ROOT, config)
     sampler = crossings.cells_for((ROOT / "benches/sampler_ron.sp").read_text(), owners)
-    assert [path.name for path in sampler] == ["sampler.spice"]
+    assert [path.name for path in sampler] == ["sampler.spice", "vcm.spice"]
     noise = crossings.cells_for((ROOT / "benches/noise.sp").read_text(), owners)
     assert sorted(path.name for path in noise) == ["bias.spice", "comparator.spice", "vcm.spice"]
     with pytest.raises(crossings.RunError):
