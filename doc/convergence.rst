@@ -222,3 +222,27 @@ table channel that stood in for the model until it was built. The same bench at
 identical to ``reltol=1e-5``, so before_mv, after_mv, the trim word and the
 conversion count did not move. The rows above for the offset bench were run
 on the deck that it replaced.
+
+Offset bench with one trip point a table word
+---------------------------------------------
+
+The offset bench now bisects one trip point for each word of the trim table,
+and searches the trip points after a held 0 and after a held 1 only at the
+trimmed word, to 0.0039 mV, for ``memory_mv``. Its inputs sit on the vcm
+cell's level. Run on 2026-12-24 at tt on sample 1 of the extracted core
+(``signoff sim signoff/slaqo.toml offset --corner tt --samples 2``, then
+``python3 -m slaqo.offset`` with that run's header and netlist in build/dev
+copies):
+
+============================ =========== =========== ===========
+Run                          before_mv   after_mv    memory_mv
+============================ =========== =========== ===========
+``reltol=1e-5``              1.2305      0.2578      -0.0039
+``reltol=1e-6``              1.2305      0.2578      -0.0039
++3 mV planted                4.2383
+-3 mV planted                -1.7773
+============================ =========== =========== ===========
+
+Every trip point of both decks was the same at the tighter ``reltol``, and
+the trim word (17) and the conversion count (8) did not move. The planted
+runs read back 3 mV within 0.008 mV each way.

@@ -40,7 +40,7 @@ Block diagram
                                  (1024 x 2.17 fF)       ref│ + trim DAC     │◄── trim[4:0]
     vref ──► decap (10 pF or more)                 ───────►│ + latch        │
     bias (constant gm, start-up) ── vbp, vbn ─────────────►│ (drawn core)   │
-    vcm (vdda/3, 50 pF MIM) ──► top plate and reference side└────────────────┘
+    vcm (2/5 vdda, 50 pF MIM)  ──► top plate and reference side└────────────────┘
 
 The capacitor array is binary weighted, 1024 units of cap_cmim (1.15 x 1.15
 um) with one dummy unit, about 2.2 pF in all. The comparator core

@@ -225,3 +225,108 @@ was reviewed in the same way.
        other mismatch than the whole circuit
        (``doc/failures/levels-mismatch-order.rst``). The run is listed in
        ``signoff/pending``.
+
+Review of the corners-and-core landing
+--------------------------------------
+
+The landed circuit with its drawn core, model and trim search was read again
+bench by bench, with the memory of the comparator traced on the schematic and
+the trim search and model run on synthetic channels. Cases D6, D7, D9, D10 and
+D12 to D15 are taken in the next change of the drawn core and the logic, and
+each of them is listed in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The trip point after a held 1 sat 0.09 to 0.31 mV above the one after a
+       held 0, because the NOR set-reset latch loaded the side of its low
+       output more.
+     - serious
+     - Matched inverters on oa and ob ahead of a NAND set-reset latch, drawn
+       and signed off (``doc/failures/comparator-memory.rst``). The model
+       moves its threshold by half the measured gap with the held decision.
+     - The ``decision_memory`` row (``offset.memory_mv``, within 0.05 mV,
+       20 samples at every corner on the extraction, searched to 0.004 mV),
+       and ``dnl`` with the memory in the model.
+   * - D2
+     - At ff, 85 C and 1.08 V the first trials of a full-scale input took the
+       top plate near 0 V, where the off top-plate switch leaked 99 nA, a
+       droop of 2.2 mV.
+     - serious
+     - vcm at 2/5 of vdda and the top-plate and reference switches at the
+       minimum length, whose threshold is highest
+       (``doc/failures/hold-droop.rst``).
+     - The ``hold_droop`` row at every corner and ``hold_droop_low_supply`` at
+       ff_hot and 1.08 V (within 0.39 mV), the ``tail_headroom`` row (at least
+       100 mV), and the near full-scale conversions of ``make crossings``.
+   * - D3
+     - The trim search stopped at 12 conversions whatever its vote said, so
+       trim_conversions could not fail.
+     - serious
+     - A walk from the code read at word 16, then a fixed five-vote majority,
+       with no cap on the count (``doc/failures/trim-count-cap.rst``).
+     - ``trim_conversions`` and ``tests/test_trim.py``, which shows a search
+       that needs 14 and 16 conversions printing them.
+   * - D4
+     - Code density with noise gave a code that a light bit 9 leaves out of
+       the transfer one to seven hits.
+     - serious
+     - DNL and missing codes from the model's noise-free transfer, every
+       transition found by bisection to 1/128 LSB after either held decision
+       (``doc/failures/dnl-code-density.rst``). A planted bit 9 one unit
+       short.
+     - ``dnl``, ``missing_codes``, and the ``dnl_nominal`` and
+       ``missing_codes_nominal`` rows at which both DAC faults are aimed.
+   * - D5
+     - The levels benches searched their trim word at the corner.
+     - serious
+     - The trim word is searched at 27 C and 1.2 V on the same sample and
+       process, then the levels are converted at the corner.
+     - ``levels_hg`` and ``levels_lg``.
+   * - D6
+     - No bench measures the matching of the drawn core.
+     - serious
+     - Taken with the redrawn core.
+     - Pending.
+   * - D7
+     - The layout script has grown into a general router.
+     - serious
+     - Taken with the redrawn core.
+     - Pending.
+   * - D8
+     - CI took 95 minutes on 8 cores.
+     - serious
+     - The longest rows first, the DAC faults on the nominal sample, one trip
+       point a table word in the offset bench.
+     - The CI time in the README and ``doc/failures/ci-time.rst``.
+   * - D9
+     - The trim reference amplifier's input device is in triode at 1.08 V.
+     - minor
+     - Taken with the redrawn core.
+     - Pending.
+   * - D10
+     - The noise estimate counts the bench's source resistors and misses the
+       sampled kT/C.
+     - minor
+     - Taken with the redrawn core.
+     - Pending.
+   * - D11
+     - Slips in the parameter writer passed every test.
+     - minor
+     - Known-answer tests for the input share, both sides of a carry, the
+       sign of the trim offset and the end codes.
+     - ``tests/test_params.py`` and ``tests/test_dnl.py``.
+   * - D12 to D15
+     - A start during a frame is lost, the reset release is not
+       synchronised, the flow routes another netlist, and no substrate tie
+       sits near the pair and loads.
+     - minor
+     - Taken with the redrawn core and the logic.
+     - Pending.

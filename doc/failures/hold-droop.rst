@@ -96,9 +96,11 @@ full-scale low-gain words at ff_hot_low     998, 1017 and 1023 for 0.78, 0.795 a
 
 The frontend figures come from ``signoff sim signoff/slaqo.toml frontend
 --corner tt,ss_cold,ff_hot --schematic``, and the sampler figures from
-``sampler_ron`` at ss_cold. That bench drives vcm at vdda/3 itself, so its
-``top_kohm`` is taken at 0.36 V. A DC run of the 8 um by 0.13 um switch alone
-at ss_cold read 0.41 kohm at 0.36 V and 0.86 kohm at 0.432 V, against 2 kohm.
+``sampler_ron`` at ss_cold. That bench first drove vcm at vdda/3 itself, so
+its ``top_kohm`` was taken at 0.36 V. It now sets the top plate's source to
+the vcm cell's own level, and ``signoff sim signoff/slaqo.toml sampler_ron
+--corner tt,ss_cold,ff_hot`` read top_kohm 0.30, 0.86 and 0.19 kohm at 0.480,
+0.432 and 0.528 V, against 2 kohm.
 
 The convert run at ss_cold used the deck that ``signoff sim ... convert
 --corner ss_cold --schematic`` composes, run by ngspice in

@@ -26,7 +26,7 @@ preamplifier load takes the production offset trim.
                                                      (1024 x 2.17 fF) ref─►│ preamp      │
  vref ──► decap (10 pF+)                                    │ + trimdac   │◄─ trim[4:0]
  bias (constant gm, start-up) ──vbp, vbn────────────────────►│ + latch     │
- vcm (vdda/3, 50 pF MIM) ──► top plate and reference side   └─────────────┘
+ vcm (2/5 vdda, 50 pF MIM)  ──► top plate and reference side   └─────────────┘
                                                               drawn core
 ```
 
