@@ -89,7 +89,16 @@ own corner and mismatch sample, through the netlist that signoff writes, so
 the drawn comparator arrives as its extraction. Nothing is kept between
 benches. The DAC weights and the front-end offsets come from decks that
 instantiate the whole analog part first, so their devices draw the mismatch
-that they draw in the whole-circuit decks.
+that they draw in the whole-circuit decks. The noise, memory and range decks
+hold their block alone, so their devices draw the same seed's mismatch in
+another order. The memory is the gap at trim 16, searched to 0.004 mV about
+that word's trip point, at the corner's supply and temperature.
+
+The production trim search of the levels benches runs on a second model at
+27 C and 1.2 V, whose offset table comes from the same front-end deck run at
+that temperature and supply on the corner's process and sample, with every
+other parameter the corner's. The levels are then converted at the corner
+with the word that it finds.
 
 DAC weights
 ~~~~~~~~~~~
