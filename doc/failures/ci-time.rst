@@ -3,8 +3,9 @@ Clean-clone CI over its 30 minutes
 
 What was seen
 -------------
-``.ci/run`` from a clean clone must finish within 30 minutes on 8 cores. It
-has not yet done so.
+``.ci/run`` from a clean clone was aimed at 30 minutes on 8 cores, and then
+at 60 minutes once the model, its benches and the planted faults were in. It
+has not yet met either.
 
 .. list-table::
    :header-rows: 1
@@ -28,6 +29,13 @@ has not yet done so.
        held-decision trip points and the search on the model, the logic
        bench and the OpenROAD flow, and two more planted faults
      - 5676 s, commit ce20197, alone on the machine
+   * - 4
+     - the power bench first (the specification's rows now run longest
+       first), the DAC faults aimed at the nominal sample, one trip point a
+       table word in the offset bench. Added in the same change: the room
+       trim table in the levels benches, the memory deck in every parameter
+       writer, the hold bench and the bit 9 fault
+     - 4315 s, commit 334b0b0, alone on the machine
 
 Cause
 -----
@@ -61,8 +69,20 @@ runs the dnl row over its 20 samples at ss_cold, so it alone takes most of
 that time. The offset bench now takes about 220 CPU s a sample, since it
 searches both trip points of every word (``doc/failures/comparator-memory.rst``).
 
+In the run of commit 334b0b0 the rows took 3912 s and the four faults
+340 s. The run folders' file times give about 30,500 CPU seconds of
+simulation in the rows: offset 9560 s (60 runs), levels_hg and levels_lg
+10,700 s (6 runs of about 30 minutes each under a full machine), dnl 4750 s
+(23 runs), convert 2250 s, power 1460 s, range 570 s and sndr 480 s. That is
+about 64 minutes of eight busy cores, so no order of the rows brings this
+run within 60 minutes. The levels runs started 32 minutes in, after the
+offset and dnl rows that the specification lists first, and ran to the end.
+
 What is left
 ------------
-The row stays in ``signoff/pending``. The next steps are the DAC fault aimed
-at a shorter run of the model, the offset bench's corner search at tt, which
-repeats its room search, and a shorter power run.
+The row stays in ``signoff/pending``. The remaining levers are CPU, not
+order: the levels benches' parameter runs (weights, two offset tables, noise,
+memory and range before each whole-circuit transient), the offset bench's
+six settling cycles at each table word, and the memory deck's window, which
+searches +-4 mV where the held-state trip points lie within a few tenths of
+a millivolt of the single one.
