@@ -286,12 +286,12 @@ Rows with one corner are specified there alone. A row with samples holds
 over every mismatch sample, and its worst sample is given. A stretch row is
 printed and gates nothing.
 
-The figures come from the clean-clone ``.ci/run`` of commit ce20197 on
-2026-12-23 (5676 s on 8 cores). It met every row: ``signoff/comparator.toml``
-ended SIGNOFF PASS, and every row of ``signoff/slaqo.toml`` passed, but that
-configuration ended SIGNOFF FAIL because one of its three planted faults, a
-logic fault, did not build in its copy (``doc/failures/logic-fault-build.rst``).
-The plots below come from the same run.
+The figures come from the clean-clone ``.ci/run`` of commit 334b0b0 on
+2026-12-24 (4315 s on 8 cores), which ended SIGNOFF PASS on both
+configurations with every row met and every planted fault caught. The
+decision_memory row ran at tt alone in that run, and its ss_cold and ff_hot
+figures are read from the same run's offset bench logs. The plots below come
+from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -313,31 +313,31 @@ The plots below come from the same run.
      - at most 3 LSB
      - 0 LSB
      - 0 LSB
+     - 0 LSB
+     - extracted, logic co-simulated
+   * - levels_hg, six levels after a trim at 27 C and 1.2 V
+     - at most 3 LSB
+     - 0 LSB
+     - 0 LSB
      - 1 LSB
      - extracted, logic co-simulated
-   * - levels_hg, six levels after trim
+   * - levels_lg, six levels after a trim at 27 C and 1.2 V
      - at most 3 LSB
-     - 1 LSB
-     - 1 LSB
-     - 1 LSB
-     - extracted, logic co-simulated
-   * - levels_lg, six levels after trim
-     - at most 3 LSB
-     - 1 LSB
-     - 1 LSB
+     - 0 LSB
+     - 0 LSB
      - 1 LSB
      - extracted, logic co-simulated
    * - model_hg, model against transistors
      - at most 2 LSB
      - 1 LSB
      - 1 LSB
-     - 2 LSB
+     - 1 LSB
      - model against extracted
    * - model_lg, model against transistors
      - at most 2 LSB
      - 1 LSB
      - 1 LSB
-     - 2 LSB
+     - 1 LSB
      - model against extracted
    * - path_select, 20 samples, vthresh 0.5 and 0.75 V
      - within 20 mV
@@ -347,32 +347,38 @@ The plots below come from the same run.
      - schematic (range_latch)
    * - offset_trimmed, 20 samples
      - within 1.2 mV
-     - -0.55 to +0.70 mV
-     - -0.59 to +0.67 mV
-     - -0.64 to +0.80 mV
+     - -0.66 to +0.52 mV
+     - -0.54 to +0.73 mV
+     - -0.58 to +0.35 mV
      - extracted
    * - offset_untrimmed, 20 samples (printed)
      - none
-     - -0.94 to +1.72 mV
-     - -1.07 to +1.45 mV
-     - -1.48 to +2.46 mV
+     - -1.86 to +1.54 mV
+     - -1.46 to +1.39 mV
+     - -2.36 to +2.13 mV
+     - extracted
+   * - decision_memory, 20 samples
+     - within 0.05 mV
+     - -0.008 to -0.004 mV
+     - -0.020 to 0 mV
+     - -0.004 to +0.004 mV
      - extracted
    * - trim_conversions, 20 samples
      - at most 12
-     - 8 to 12
-     - 8 to 12
-     - 8 to 12
+     - 7 to 8
+     - 7 to 8
+     - 7 to 8
      - model seeded with the extracted offsets
    * - comparator_noise, rms at 85 C (estimate from .noise)
      - at most 0.3 mV
+     - 0.213 mV
      - 0.215 mV
-     - 0.215 mV
-     - 0.223 mV
+     - 0.217 mV
      - extracted
-   * - dnl, 20 samples, both paths
+   * - dnl, 20 samples, both paths, noise-free transfer
      - within 0.8 LSB
      -
-     - 0.66 LSB
+     - 0.59 LSB
      -
      - model
    * - missing_codes, 20 samples, both paths
@@ -381,9 +387,15 @@ The plots below come from the same run.
      - 0
      -
      - model
+   * - dnl_nominal and missing_codes_nominal
+     - within 0.8 LSB, none
+     - 0.016 LSB, 0
+     - 0.024 LSB, 0
+     - 0.008 LSB, 0
+     - model
    * - supply_current at 1.2 V, 27 C, 1 MS/s
      - at most 150 uA
-     - 73.8 uA
+     - 73.3 uA
      -
      -
      - extracted, logic as transistors
@@ -396,24 +408,24 @@ The plots below come from the same run.
    * - loop_stability, phase margin
      - at least 45 degrees
      - 66.6 degrees
-     - 63.4 degrees
-     - 70.5 degrees
+     - 63.3 degrees
+     - 70.4 degrees
      - extracted
    * - sndr (stretch)
      - at least 56 dB
-     - 59.6 dB
+     - 59.7 dB
      - 60.2 dB
      - 59.1 dB
      - model
    * - latch_decision at 0.4 mV (stretch)
      - at most 8 ns
      -
-     - 2.79 ns
+     - 3.23 ns
      -
      - extracted
    * - logic_bench
      - no failure
-     - 0 of 492 checks
+     - 0
      -
      -
      - RTL and gate netlist in Icarus, around the model
@@ -449,9 +461,9 @@ The plots below come from the same run.
      - schematic (sampler)
    * - top_switch_on_resistance
      - at most 2 kohm
-     - 0.35 kohm
-     - 0.38 kohm
-     - 0.36 kohm
+     - 0.30 kohm
+     - 0.86 kohm
+     - 0.19 kohm
      - schematic (sampler)
    * - bit9_time_constant
      - at most 6 ns
@@ -461,21 +473,39 @@ The plots below come from the same run.
      - schematic (sampler)
    * - settling, preamplifier drift before each decision
      - at most 0.1 mV
-     - 0.0047 mV
-     - 0.0064 mV
-     - 0.0108 mV
+     - 0.0050 mV
+     - 0.0058 mV
+     - 0.0093 mV
      - extracted, logic co-simulated
+   * - tail_headroom, across the preamplifier tail at sampling
+     - at least 100 mV
+     - 295 mV
+     - 173 mV
+     - 408 mV
+     - extracted, logic co-simulated
+   * - hold_droop, worst input over ten bit cycles
+     - within 0.39 mV
+     - -0.034 mV
+     - -0.073 mV
+     - -0.184 mV
+     - extracted (front end)
+   * - hold_droop_low_supply, ff_hot at 1.08 V
+     - within 0.39 mV
+     -
+     -
+     - -0.196 mV
+     - extracted (front end)
    * - frontend_offset at trim 16
      - within 0.8 mV
-     - +0.047 mV
-     - -0.141 mV
-     - +0.328 mV
+     - -0.234 mV
+     - -0.234 mV
+     - -0.047 mV
      - extracted (front end)
    * - preamp_gain (comparator configuration)
      - 5 to 8
-     - 6.05
-     - 6.10
-     - 5.44
+     - 6.08
+     - 6.07
+     - 5.73
      - extracted
    * - DRC and LVS of the drawn core (comparator configuration)
      - no error, match
