@@ -94,6 +94,13 @@ this section.
 | logic_bench, logic_reset | none | 0 failures, 0 unknown outputs | | | RTL and gates in Icarus |
 | flow_setup, flow_hold, flow_drc | at least 0 ns, 0 | +1.10 ns, +0.17 ns, 0 | | | routed logic, slow and fast Liberty |
 
+The clean-clone `.ci/run` of commit 3039424, which gives decision_memory its
+three corners, ran on 2026-12-24 in the same way and took 4658 s. It passed
+pytest (346 tests) and the logic bench, and ended SIGNOFF PASS on both
+configurations (spec 31 of 31, faults 4 of 4). decision_memory read -0.008
+to -0.004 mV at tt, -0.020 to 0 mV at ss_cold and -0.004 to +0.004 mV at
+ff_hot, as in the table. The commits after it touch only the README and `doc/`.
+
 The drawn core passes DRC and LVS (159 devices, 17 ports) in `signoff run
 signoff/comparator.toml`, which also catches its planted layout fault. In
 the same run of `signoff/slaqo.toml` the reference-switch fault failed
