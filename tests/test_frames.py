@@ -212,3 +212,24 @@ def test_power_post_step(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VREF")
     assert main(["power", "--frames", "2", "--dir", str(tmp_path)]) == 1
     assert "SIGNOFF_VREF is not set" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("dip_frame", [0, 1])
+def test_tail_headroom_is_the_least_at_any_sampling_instant(dip_frame):
+    print(f"tail 500 mV below vdda, 80 mV at the sampling instant of frame {dip_frame}")
+    data = synthetic_run([256, 512], [(0.2003125, 0.1), (0.4003125, 0.1)])
+    time = data["time"]
+    instants = sampling_instants(data, VDD)
+    data["xdut.latch"] = sum(square(time, instant + 31.25e-9 + k * 62.5e-9, instant + 60e-9 + k * 62.5e-9)
+                             for instant in instants for k in range(10))
+    data["xdut.xanalog.vcm"] = np.full_like(time, 0.48)
+    data["xdut.xanalog.xcore.outp"] = np.full_like(time, 0.3)
+    data["xdut.xanalog.xcore.outn"] = np.full_like(time, 0.3)
+    data["vdda"] = np.full_like(time, VDD)
+    tail = np.full_like(time, VDD - 0.5)
+    dip = np.abs(time - instants[dip_frame]) < 5e-9
+    tail[dip] = VDD - 0.08
+    data["xdut.xanalog.xcore.xpreamp_tail"] = tail
+    figures = convert_figures(data, VDD, VREF, frames=2, preamp_gain=5)
+    # 80 mV fails the tail_headroom row of 100 mV; a tail and vdda swapped would read negative
+    assert figures["tail_vds_mv"] == pytest.approx(80.0, abs=0.01)
