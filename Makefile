@@ -45,7 +45,7 @@ $(LOGIC_DIR)/sar_logic_cosim.spice: $(LOGIC_DIR)/sar_logic.v scripts/cosim_view.
 	    $(LOGIC_DIR)/sar_logic_cosim.v $(LOGIC_DIR)/sar_logic.v $(CELL_MODELS) \
 	    > $(LOGIC_DIR)/iverilog_cosim.log 2>&1 || { cat $(LOGIC_DIR)/iverilog_cosim.log; exit 1; }
 
-# run the self-checking testbench on the RTL and on the synthesised gates
+# run the self-checking testbench on the RTL and on the synthesised gates, then on planted bugs
 logic-test: $(LOGIC_DIR)/sar_logic.v
 	for view in rtl gates; do \
 	    if [ $$view = rtl ]; then source=$(LOGIC_RTL); else source=$(LOGIC_DIR)/sar_logic.v; fi; \
@@ -55,6 +55,19 @@ logic-test: $(LOGIC_DIR)/sar_logic.v
 	        || { cat $(LOGIC_DIR)/iverilog_$$view.log; exit 1; }; \
 	    vvp -n $(LOGIC_DIR)/tb_sar_logic_$$view.vvp | tee $(LOGIC_DIR)/tb_sar_logic_$$view.log; \
 	    grep -q '^[0-9]* passed, 0 failed$$' $(LOGIC_DIR)/tb_sar_logic_$$view.log || exit 1; \
+	done
+	for bug in tests/logic/bug_*.patch; do \
+	    name=$$(basename $$bug .patch); \
+	    echo "logic-test: rtl with $$name planted"; \
+	    patch -s -o $(LOGIC_DIR)/$$name.sv $(LOGIC_RTL) $$bug || exit 1; \
+	    iverilog -g2012 -Wall -s tb_sar_logic -o $(LOGIC_DIR)/tb_$$name.vvp \
+	        tests/logic/tb_sar_logic.sv $(LOGIC_DIR)/$$name.sv $(CELL_MODELS) > $(LOGIC_DIR)/iverilog_$$name.log 2>&1 \
+	        || { cat $(LOGIC_DIR)/iverilog_$$name.log; exit 1; }; \
+	    vvp -n $(LOGIC_DIR)/tb_$$name.vvp > $(LOGIC_DIR)/tb_$$name.log; \
+	    grep -m 1 '^FAIL' $(LOGIC_DIR)/tb_$$name.log; \
+	    grep '^[0-9]* passed, [0-9]* failed$$' $(LOGIC_DIR)/tb_$$name.log; \
+	    grep -q '^[0-9]* passed, [1-9][0-9]* failed$$' $(LOGIC_DIR)/tb_$$name.log \
+	        || { echo "logic-test: $$name was not caught" >&2; exit 1; }; \
 	done
 
 # draw the comparator core with the kit's PCells, and its picture for the docs
@@ -89,10 +102,10 @@ signoff: logic
 # the whole test suite, as CI runs it
 test: logic pytest logic-test signoff
 
-# route the conversion logic through the kit's OpenROAD flow and print its slack and routing violations
+# route the simulated netlist through the kit's OpenROAD flow and print its slack and routing violations
 .PHONY: flow
-flow:
-	$(PYTHON) flow/run.py
+flow: $(LOGIC_DIR)/sar_logic.v
+	$(PYTHON) flow/run.py --netlist $(LOGIC_DIR)/sar_logic.v
 
 # one co-simulated frame at tt for the datasheet, outside CI
 .PHONY: datasheet-frame datasheet

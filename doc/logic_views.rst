@@ -99,7 +99,7 @@ glitch never reaches the analog side in this view. Every analog-facing output
 flip-flop or from the kit's clock-gate cell:
 
 - ``latch`` is the ``GCLK`` of a ``sg13g2_lgcp_1`` whose clock is the low
-  phase of ``clk``, forced low while ``rst_n`` is low.
+  phase of ``clk``, forced low while the synchronised reset is low.
 - ``ts`` is the ``Q_N`` of a ``sg13g2_dfrbp_1``, so it resets high.
   Synthesis maps a set register to a reset flip-flop and an inverter, so this
   flip-flop is placed by hand in the RTL.
@@ -108,7 +108,11 @@ flip-flop or from the kit's clock-gate cell:
 logic`` and fails the build on any other driver. ``tests/test_logic_drivers.py``
 runs it on the built netlist and on ``tests/cases/logic_bad_drivers.v``, which
 it must reject. ``make logic-test`` runs ``tests/logic/tb_sar_logic.sv`` on the
-RTL and on the gate-level netlist, both with the kit's cell models.
+RTL and on the gate-level netlist, both with the kit's cell models. The
+testbench also pulses start in every cycle of a frame and releases reset at
+eight phases of the clock. ``make logic-test`` then runs it on copies of the
+RTL with each ``tests/logic/bug_*.patch`` applied, and fails unless every
+copy fails the testbench.
 
 What the co-simulated view does not show
 ----------------------------------------
@@ -117,6 +121,57 @@ The kit's Verilog cell models have zero delays and zero setup and hold times,
 so the co-simulated logic has the same timing at every corner. Logic timing is
 judged by the flow's static timing at its slow and fast corners, and the
 transistor view shows the logic working at a corner in the power runs below.
+
+Routing the simulated netlist
+-----------------------------
+
+``make flow`` routes ``build/logic/sar_logic.v``, the netlist that both views
+are made from, through the kit's OpenROAD flow. ``flow/config.mk`` hands it to
+ORFS as ``SYNTH_NETLIST_FILES``, so ORFS does not synthesise again. Every cell
+and every data net is marked do-not-touch after synthesis and the repair steps
+are skipped, so the flow only places the cells, builds the clock tree and
+routes. ``flow/run.py`` then matches the routed netlist to the simulated one
+by instance name and cell type, prints the count of each type, and fails on
+any change. Only clock-tree buffers and physical-only cells may be added.
+Clock-tree synthesis replaces each clock inverter by a copy with a number
+appended to its name (``_097__1``), and exactly one copy of the same type
+counts as the simulated inverter.
+
+The platform has one OpenRCX rule set, at nominal RC, from which ORFS writes
+``6_final.spef``. The kit's open-source rule sets for minimum, nominal and
+maximum RC give about twice that capacitance, so they set only the spread.
+``flow/run.py`` extracts the routed design with all three, and scales every
+capacitance and resistance of ``6_final.spef`` by the kit's ratio of the
+extreme's total to the nominal total. The slow corner is timed at maximum RC
+and the fast corner at minimum RC, each with the 5 % derate of the SDC. The
+run fails unless the minimum ratios lie below 1 and the maximum ones above.
+
+The flow leaves five nets over the library's default fanout limit of 8
+(``reset_n`` with 38 loads is the largest) because it no longer buffers them.
+No pin is over its slew or capacitance limit at either corner, and the run
+fails if one is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow (1.08 V, 125 C, maximum RC)
+     - Fast (1.32 V, -40 C, minimum RC)
+   * - RC scaling of ``6_final.spef``
+     - C x 1.1157, R x 1.0146
+     - C x 0.8752, R x 0.9854
+   * - worst setup slack
+     - 1.120 ns
+     - 1.788 ns
+   * - worst hold slack
+     - 0.294 ns
+     - 0.124 ns
+
+The routed netlist held the 153 simulated cells and 15 clock-tree cells, and
+detailed routing left no violation. The worst setup path ends at ``dac[0]``,
+which must switch within 2.25 ns of the rising edge, and the worst hold path
+runs from ``reset_sync1`` to ``reset_sync2``. The kit's rule sets move the total
+resistance of this design by only 1.5 % either way.
 
 Same words in both views
 ------------------------

@@ -19,12 +19,25 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rng cmp}]
 # gate of a switch driver. The word pins are given the same load.
 set_load 0.02 [all_outputs]
 
-# time the tester inputs
-# The tester drives start and rst_n from 2 to 10 ns after the rising edge.
-# rst_n must not change in the low phase of clk, where it gates the clock
-# of latch_gate.
-set_input_delay -clock clk -max 10 [get_ports {rst_n start}]
-set_input_delay -clock clk -min 2 [get_ports {rst_n start}]
+# time the tester input
+# The tester drives start from 2 to 10 ns after the rising edge.
+set_input_delay -clock clk -max 10 [get_ports start]
+set_input_delay -clock clk -min 2 [get_ports start]
+
+# treat rst_n as asynchronous
+# rst_n reaches only the reset pins of the two synchroniser flip-flops and
+# may rise at any phase, so every path from the port is cut. The first stage
+# gets a whole cycle to settle, and the second stage resets the rest of the
+# logic with recovery and removal timed from the rising edge. The input delay
+# is kept so that check_setup finds every input constrained.
+set_input_delay -clock clk 0 [get_ports rst_n]
+set_false_path -from [get_ports rst_n]
+
+# cut the synchronised reset from latch
+# reset_sync2 releases just after a rising edge, in the high phase of clk,
+# where gate_clock is held low whatever the reset does, so the release never
+# moves latch. Its assertion clears latch at once and needs no timing.
+set_false_path -from [get_cells reset_sync2] -to [get_ports latch]
 
 # time the range decision
 # rng_clk rises within 3 ns of the rising edge (below) and the range latch
@@ -76,8 +89,3 @@ set_output_delay -clock clk -fall -min 0 -add_delay [get_ports latch]
 # The readout takes dout on the rising edge after valid rises, and the
 # 10 ns leave the rest of the period to its wiring.
 settle_within 10 rise [get_ports {dout[*] valid}]
-
-# cut rst_n from latch
-# rst_n changes only in the high phase of clk, in which gate_clock is low
-# whatever rst_n does, so it never moves latch.
-set_false_path -from [get_ports rst_n] -to [get_ports latch]

@@ -90,6 +90,17 @@ module tb_reset;
         repeat (3) @(posedge clk);
         #1 sample("idle after the second reset");
 
+        // release reset at eight phases of the clock
+        $display("tb_reset: release at eight phases of the clock");
+        for (int eighths = 0; eighths < 8; eighths++) begin
+            @(negedge clk) rst_n = 1'b0;
+            #1 sample($sformatf("in reset before a release at phase %0d/8", eighths));
+            @(posedge clk) #(eighths * PERIOD / 8) rst_n = 1'b1;
+            #1 sample($sformatf("right after a release at phase %0d/8", eighths));
+            repeat (3) @(posedge clk);
+            #1 sample($sformatf("three edges after a release at phase %0d/8", eighths));
+        end
+
         unknown_outputs = 0;
         foreach (unknown[i]) unknown_outputs += unknown[i];
         $display("tb_reset: %0d output bits at %0d instants", OUTPUT_BITS, samples);

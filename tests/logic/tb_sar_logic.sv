@@ -181,6 +181,140 @@ module tb_sar_logic;
               {"output not at its reset value ", when});
     endtask
 
+    // frame and strobe times
+    // The queues sit in the module because this Icarus crashes on a queue
+    // declared in an automatic task.
+    realtime frame_times [$];
+    realtime strobe_times [$];
+
+    always @(posedge rng_clk) frame_times.push_back($realtime);
+    always @(posedge valid) strobe_times.push_back($realtime);
+
+    function automatic bit near(input realtime a, input realtime b);
+        return a - b < TOLERANCE && b - a < TOLERANCE;
+    endfunction
+
+    // raise start for the one rising edge at edge_time
+    task automatic pulse_start(input realtime edge_time);
+        #(edge_time - PERIOD + 4 - $realtime) start = 1'b1;
+        #(PERIOD) start = 1'b0;
+    endtask
+
+    task automatic check_frames(input realtime first, input int count, input string what);
+        check(frame_times.size() == count && strobe_times.size() == count,
+              $sformatf("%s: %0d frames and %0d strobes, expected %0d", what, frame_times.size(),
+                        strobe_times.size(), count));
+        for (int i = 0; i < count && i < frame_times.size(); i++)
+            check(near(frame_times[i], first + 16 * i * PERIOD),
+                  $sformatf("%s: frame %0d began %0.3f ns after the first edge, expected %0.3f", what, i,
+                            frame_times[i] - first, 16 * i * PERIOD));
+        for (int i = 0; i < count && i < strobe_times.size() && i < frame_times.size(); i++)
+            check(near(strobe_times[i], frame_times[i] + 16 * PERIOD),
+                  $sformatf("%s: strobe %0d came %0.3f ns after its frame began", what, i,
+                            strobe_times[i] - frame_times[i]));
+        check(expected.size() == 0, $sformatf("%s: %0d words not delivered", what, expected.size()));
+    endtask
+
+    // one-cycle start pulses while frames run
+    // Frame A begins from idle, a pulse in its cycle 8 requests frame B, and
+    // the pulses under test fall in frame B, so that a pulse in cycle 0 of B
+    // is apart from the one that began A. Each must give frame C, right
+    // after B, and nothing more.
+    task automatic pulses_in_frame(input int cycle, input int second_cycle);
+        realtime began;
+        string   what;
+        if (second_cycle < 0) what = $sformatf("pulse in cycle %0d", cycle);
+        else what = $sformatf("pulses in cycles %0d and %0d", cycle, second_cycle);
+        @(posedge clk) #4 start = 1'b1;
+        @(posedge clk) #4 start = 1'b0;
+        frame_times.delete();
+        strobe_times.delete();
+        @(posedge rng_clk) began = $realtime;
+        pulse_start(began + 8 * PERIOD);
+        pulse_start(began + (16 + cycle) * PERIOD);
+        if (second_cycle >= 0) pulse_start(began + (16 + second_cycle) * PERIOD);
+        #(began + (3 * 16 + 20) * PERIOD - $realtime);
+        check_frames(began, 3, what);
+        check(ts === 1'b1 && rng_clk === 1'b0 && trk === 1'b0, {what, ": not idle after the frames"});
+    endtask
+
+    // release reset at a phase of the clock
+    // Reset is asserted at the same phase of cycle 7 of a frame, released
+    // that fraction of a period after a rising edge, and start is registered
+    // on the third edge after that one, as in the whole-circuit decks. The
+    // outputs, sampled after every clock edge from the one after the release
+    // to the end of the first frame, must not depend on the phase.
+    string first_trace;
+
+    task automatic release_at_phase(input int eighths);
+        realtime edge0;
+        realtime began;
+        string   trace;
+        string   what;
+        what = $sformatf("reset phase %0d/8", eighths);
+
+        checking = 1'b0;
+        @(posedge clk) #4 start = 1'b1;
+        @(posedge clk) #4 start = 1'b0;
+        @(posedge rng_clk) began = $realtime;
+        #(began + 7 * PERIOD + eighths * PERIOD / 8 - $realtime) rst_n = 1'b0;
+        #1 check_reset_state({"after reset asserted at ", what});
+        expected.delete();
+        repeat (2) @(posedge clk);
+        #1 check_reset_state({"two edges into reset at ", what});
+        @(negedge clk) #1 check_reset_state({"in the low phase of reset at ", what});
+
+        @(posedge clk) edge0 = $realtime;
+        #(eighths * PERIOD / 8) rst_n = 1'b1;
+        frame_index = 2;
+        frame_times.delete();
+        strobe_times.delete();
+        checking = 1'b1;
+        fork
+            pulse_start(edge0 + 3 * PERIOD);
+            begin
+                trace = "";
+                for (int half = 2; half <= 2 * (4 + 16 + 2); half++) begin
+                    #(edge0 + half * PERIOD / 2 + 2 - $realtime);
+                    trace = {trace, $sformatf("%b ", output_word())};
+                    if (half == 6)
+                        check_reset_state({"idle before the first frame at ", what});
+                end
+            end
+        join
+        check_frames(edge0 + 4 * PERIOD, 1, what);
+        if (eighths == 0) first_trace = trace;
+        else check(trace == first_trace, {what, ": outputs differ from those at phase 0"});
+    endtask
+
+    // hold start high through the release of reset
+    // The release takes exactly two rising edges to reach the logic, so the
+    // first frame begins on the fourth edge after the one before the release.
+    // Released right at an edge, the first stage may or may not take that
+    // edge, and the frame may come one edge earlier.
+    task automatic release_under_start(input int eighths);
+        realtime edge0;
+        string   what;
+        what = $sformatf("start high through a release at phase %0d/8", eighths);
+        checking = 1'b0;
+        @(negedge clk) rst_n = 1'b0;
+        #1 check_reset_state({"in reset, ", what});
+        expected.delete();
+        start = 1'b1;
+        frame_times.delete();
+        strobe_times.delete();
+        @(posedge clk) edge0 = $realtime;
+        #(eighths * PERIOD / 8) rst_n = 1'b1;
+        checking = 1'b1;
+        @(posedge rng_clk) #4 start = 1'b0;
+        check(near(frame_times[0], edge0 + 4 * PERIOD)
+              || (eighths == 0 && near(frame_times[0], edge0 + 3 * PERIOD)),
+              $sformatf("%s: first frame began %0.3f ns after the edge before the release", what,
+                        frame_times[0] - edge0));
+        repeat (16 + 4) @(posedge clk);
+        check_frames(frame_times[0], 1, what);
+    endtask
+
     initial begin
         // assert reset from an unknown level, as at power-up
         $display("tb_sar_logic: reset at power-up");
@@ -232,13 +366,25 @@ module tb_sar_logic;
         repeat (20) @(posedge clk);
         check(strobes == 1 && expected.size() == 0, "frame after reset did not complete");
 
+        $display("tb_sar_logic: one start pulse in each cycle of a frame");
+        for (int cycle = 0; cycle < 16; cycle++) pulses_in_frame(cycle, -1);
+
+        $display("tb_sar_logic: two start pulses in one frame");
+        pulses_in_frame(3, 9);
+
+        $display("tb_sar_logic: reset released at eight phases of the clock");
+        for (int eighths = 0; eighths < 8; eighths++) release_at_phase(eighths);
+
+        $display("tb_sar_logic: start held high through the release of reset");
+        for (int eighths = 0; eighths < 8; eighths++) release_under_start(eighths);
+
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end
 
     // stop a hung run
     initial begin
-        #(40 * 16 * PERIOD);
+        #(200 * 16 * PERIOD);
         check(1'b0, "time-out");
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
