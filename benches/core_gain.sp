@@ -16,7 +16,7 @@ lref refmid vref 2n
 
 xbias vbp vbn vref vdda 0 bias
 xvcm vcm vref vdda 0 vcm
-xcore inp inn latch trim4 trim3 trim2 trim1 trim0 vbp vbn vref trim_gate trim_gate cmp cmpb vdda 0 comparator
+xcore inp inn latch trim4 trim3 trim2 trim1 trim0 vbp vref trim_gate trim_gate cmp cmpb vdda 0 comparator
 ccmp cmp 0 8f
 ccmpb cmpb 0 4f
 

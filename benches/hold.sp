@@ -26,7 +26,7 @@ rshg src_hg vin_hg 1k
 xsampler vin_hg vin_lg sel_hg sel_lg trk ts dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + top ref b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd vcm vref vdda 0 sampler
 xdac top ref b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd 0 capdac
-xcore ref top latch trim4 trim3 trim2 trim1 trim0 vbp vbn vref trim_gate trim_gate cmp cmpb vdda 0 comparator
+xcore ref top latch trim4 trim3 trim2 trim1 trim0 vbp vref trim_gate trim_gate cmp cmpb vdda 0 comparator
 xbias vbp vbn vref vdda 0 bias
 xvcm vcm vref vdda 0 vcm
 xdecap vref 0 decap

@@ -10,7 +10,7 @@ lref refmid vref 2n
 * bias and core, latch in reset
 xbias vbp vbn vref vdda 0 bias
 xvcm vcm vref vdda 0 vcm
-xcore inp inn latch trim4 trim3 trim2 trim1 trim0 vbp vbn vref amp_out unit_gate cmp cmpb vdda 0 comparator
+xcore inp inn latch trim4 trim3 trim2 trim1 trim0 vbp vref amp_out amp_in cmp cmpb vdda 0 comparator
 ccmp cmp 0 10f
 ccmpb cmpb 0 10f
 vclock latch 0 0
@@ -26,9 +26,9 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-* Loop probe between the amplifier output and the mirror gates. Both sources are 0 at DC, so
+* Loop probe between the amplifier output and the driver gate. Both sources are 0 at DC, so
 * the loop keeps its operating point and its loading on both sides.
-vloop unit_gate amp_out dc 0 ac 1
+vloop amp_in amp_out dc 0 ac 1
 iloop 0 amp_out dc 0 ac 0
 
 .control
@@ -63,10 +63,10 @@ foreach code 0 16 31
   alter @vloop[acmag] = 1
   alter @iloop[acmag] = 0
   ac dec 40 0.1 10g
-  let tv = -v(amp_out) / v(unit_gate)
+  let tv = -v(amp_out) / v(amp_in)
   set vplot = $curplot
 
-  * current injection, ti is the current into the amplifier side over that into the mirror side
+  * current injection, ti is the current into the amplifier side over that into the driver side
   alter @vloop[acmag] = 0
   alter @iloop[acmag] = 1
   ac dec 40 0.1 10g

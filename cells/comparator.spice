@@ -23,32 +23,50 @@ xr2 outp vss vss rhigh w=2.2u l=25.4u
 
 .ends preamp
 
-.subckt trimdac outp outn trim4 trim3 trim2 trim1 trim0 vbn vref amp_out unit_gate vdda vss
+.subckt trimdac outp outn trim4 trim3 trim2 trim1 trim0 vbp vref amp_out amp_in vdda vss
+
+* reference divider, vref/4
+* The amplifier compares at vref/4 so that its PMOS pair and the driver below keep their
+* saturation at 1.08 V. At vref itself the NMOS input had 31 mV across it at ff, 85 C and
+* 1.08 V. Four matched 72 um segments draw 1 uA from vref.
+xdiv3 vref tap2 vss rhigh w=0.5u l=72u
+xdiv2 tap2 tap1 vss rhigh w=0.5u l=72u
+xdiv1 tap1 quarter vss rhigh w=0.5u l=72u
+xdiv0 quarter vss vss rhigh w=0.5u l=72u
 
 * reference amplifier
-* It forces vref across xrt, so every unit is a fixed fraction of vref / R. The step
-* I / gm then holds over temperature because the pair gm tracks the rhigh bias resistor.
-xota_t ota vbn vss vss sg13_lv_nmos w=0.5u l=8u
-xota_a amp_out vref ota vss sg13_lv_nmos w=1u l=1u
-xota_b mir sense ota vss sg13_lv_nmos w=1u l=1u
-xota_m mir mir vdda vdda sg13_lv_pmos w=1u l=2u
-xota_o amp_out mir vdda vdda sg13_lv_pmos w=1u l=2u
-* the gate node is the dominant pole, so it carries the compensation
-xcomp_a vdda unit_gate vdda vdda sg13_lv_pmos w=10u l=5u ng=2
+* It forces vref/4 across xrt through the driver xdrv, so the diode branch and every unit that
+* mirrors it carry a fixed fraction of vref / R. The step I / gm then holds over temperature
+* because the pair gm tracks the rhigh bias resistor.
+* Pair bulk on vdda: the body effect lifts its source, which the output needs for headroom
+* above the driver's gate. 2u/4u keeps the pair's offset near 1 mV (0.6 % of the step).
+* 0.5u/16u mirror: long for low output conductance, since its drain sits 0.1 to 0.15 V
+* off the output's at the corners (systematic error within 2.5 mV, about 1 % of the step).
+xota_t ota vbp vdda vdda sg13_lv_pmos w=1u l=0.5u
+xota_a mir quarter ota vdda sg13_lv_pmos w=2u l=4u
+xota_b amp_out sense ota vdda sg13_lv_pmos w=2u l=4u
+xota_m mir mir vss vss sg13_lv_nmos w=0.5u l=16u
+xota_o amp_out mir vss vss sg13_lv_nmos w=0.5u l=16u
+* the amplifier output is the dominant pole
+xcomp_a amp_out vss cap_cmim w=20u l=20u
 
-* reference branch, 8 units, 0.8 V / 0.39 Mohm
-xref0 sense unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u
-xref1 sense unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u
-xref2 sense unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u
-xref3 sense unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u
-xref4 sense unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u
-xref5 sense unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u
-xref6 sense unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u
-xref7 sense unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u
-* 144u puts 255 nA in each unit, 1.17 mV a code at the input at DC. The latch's kick takes part
-* of that in a clocked decision, which leaves 0.86 to 0.98 mV a code at tt and ff_hot with the
-* minimum-width switches, about 14 mV of range each way.
-xrt sense vss vss rhigh w=0.5u l=144u
+* driver, wide for a low gate-source voltage, so the amplifier output stays below its pair
+xdrv unit_gate amp_in sense vss sg13_lv_nmos w=8u l=0.5u
+* 36u is a quarter of the 144u that vref set before: the same 2 uA at vref/4
+xrt sense vss vss rhigh w=0.5u l=36u
+
+* reference branch, 8 diode-connected units carry vref / (4 R)
+xref0 unit_gate unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u
+xref1 unit_gate unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u
+xref2 unit_gate unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u
+xref3 unit_gate unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u
+xref4 unit_gate unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u
+xref5 unit_gate unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u
+xref6 unit_gate unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u
+xref7 unit_gate unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u
+
+* the diode's gate node is quiet: the latch kicks the unit drains, and this holds the gates
+xcdec vdda unit_gate vdda vdda sg13_lv_pmos w=10u l=5u ng=2
 
 * unit cells
 * Each unit has its own drain node and its own pair of NMOS steering switches, so every cell
@@ -239,8 +257,8 @@ xbqb_n qb hq vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 .ends latch
 
-.subckt comparator inp inn latch trim4 trim3 trim2 trim1 trim0 vbp vbn vref amp_out unit_gate cmp cmpb vdda vss
+.subckt comparator inp inn latch trim4 trim3 trim2 trim1 trim0 vbp vref amp_out amp_in cmp cmpb vdda vss
 xpreamp inp inn outp outn vbp vdda vss preamp
-xtrim outp outn trim4 trim3 trim2 trim1 trim0 vbn vref amp_out unit_gate vdda vss trimdac
+xtrim outp outn trim4 trim3 trim2 trim1 trim0 vbp vref amp_out amp_in vdda vss trimdac
 xlatch outp outn latch cmp cmpb vdda vss latch
 .ends comparator

@@ -13,7 +13,7 @@ xsampler vin_hg vin_lg sel_hg sel_lg trk ts
 xdac top ref b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd vss capdac
 
 * comparator core, ref on the positive input
-xcore ref top latch trim4 trim3 trim2 trim1 trim0 vbp vbn vref trim_gate trim_gate cmp cmpb vdda vss comparator
+xcore ref top latch trim4 trim3 trim2 trim1 trim0 vbp vref trim_gate trim_gate cmp cmpb vdda vss comparator
 
 * references
 xbias vbp vbn vref vdda vss bias

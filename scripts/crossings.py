@@ -57,6 +57,8 @@ class Bench:
     points: tuple = ((),)
     crossings: tuple = ()
     minutes: float = 0
+    command: tuple = ()
+    cells: tuple = ()
 
 
 # whole-circuit conversion near full scale on the low-gain path, three frames
@@ -73,7 +75,7 @@ BENCHES = (
     Bench("noise", ("input_mv",)),
     Bench("stability", ("phase_margin_deg",)),
     Bench("latch", ("decision_ns",)),
-    Bench("offset", ("before_mv", "after_mv")),
+    Bench("offset", ("before_mv", "after_mv"), command=("-m", "slaqo.offset"), cells=("bias", "comparator", "vcm")),
     Bench("range", ("trip_mv",), ((("vthresh", 0.5),), (("vthresh", 0.75),))),
     Bench("fullscale_lg", ("error_lsb",), crossings=("ff_hot_low",), minutes=60),
 )
@@ -250,6 +252,44 @@ def bench_temperature(bench, rows):
     return asked.pop() if asked else None
 
 
+def bench_source(bench):
+    """The deck of a bench; for a command bench, its module's text with the cells that it places."""
+    if bench.name == "fullscale_lg":
+        return fullscale_deck(ROOT)
+    if bench.command:
+        module = ROOT / "python" / (bench.command[-1].replace(".", "/") + ".py")
+        placed = "".join(f"x{index} {cell}\n" for index, cell in enumerate(bench.cells))
+        return f"* {bench.name}, cells placed by {bench.command[-1]}\n{placed}" + module.read_text()
+    return (ROOT / f"benches/{bench.name}.sp").read_text()
+
+
+def source_name(bench):
+    if bench.name == "fullscale_lg":
+        return "scripts/crossings.py"
+    if bench.command:
+        return "python/" + bench.command[-1].replace(".", "/") + ".py"
+    return f"benches/{bench.name}.sp"
+
+
+def run_command(run, head, environment, minutes):
+    """A command bench as signoff runs it, with the crossing's header and the cells in the run folder."""
+    (run.folder / "header.spice").write_text(head)
+    environment = dict(environment, SIGNOFF_DIR=str(run.folder), SIGNOFF_HEADER=str(run.folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(run.folder / "cells.spice"), SIGNOFF_CORNER=run.crossing.name,
+                       SIGNOFF_PROCESS=run.crossing.process, SIGNOFF_VDD=f"{run.crossing.vdd:g}",
+                       SIGNOFF_TEMP=f"{run.temp:g}", SIGNOFF_VREF="0.8", SIGNOFF_SEED="")
+    with open(run.folder / "run.log", "w") as output:
+        process = subprocess.Popen([sys.executable, *run.bench.command], cwd=ROOT, stdout=output,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+        timer = threading.Timer(minutes * 60, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    return os.waitstatus_to_exitcode(status), usage
+
+
 def fullscale_deck(root):
     """Whole-circuit deck: the bench sources, vin_hg at vdda, and one low-gain frame at each input."""
     sources = (Path(root) / "benches/sources.inc").read_text()
@@ -406,6 +446,18 @@ def run_one(run, cells, deck, head, init, minutes, printer):
     try:
         (run.folder / ".spiceinit").write_text(init)
         (run.folder / "cells.spice").write_text(cells)
+        if run.bench.command:
+            printer(f"start {run.label}")
+            returncode, usage = run_command(run, head, os.environ, run.bench.minutes or minutes)
+            run.cpu_seconds = usage.ru_utime + usage.ru_stime
+            if returncode < 0:
+                raise RunError(f"the command was stopped after {run.bench.minutes or minutes} minutes")
+            if returncode != 0:
+                raise RunError(f"the command exited with {returncode}, see {log}")
+            run.figures = read_figures(log.read_text(errors="replace"), run.bench.figures)
+            shown = ", ".join(f"{name} {run.figures[name][-1]:.4g}" for name in run.bench.figures)
+            printer(f"done  {run.label}: {shown} ({run.cpu_seconds:.1f} CPU s)")
+            return run
         title = f"* {run.bench.name} at {run.crossing}{'' if run.temp == run.crossing.temp else f', run at {run.temp:g} C'}\n"
         (run.folder / "run.sp").write_text(title + head + ".include cells.spice\n" + deck_body(deck, run.point) + ".end\n")
         if "$ROOT" in deck:
@@ -511,10 +563,8 @@ def main(argv=None):
         owners = cell_files(ROOT, config) | top_files(ROOT)
         options = config.get("spice", {}).get("options", "")
         init = spiceinit(pdk_root)
-        decks = {bench.name: fullscale_deck(ROOT) if bench.name == "fullscale_lg"
-                 else (ROOT / f"benches/{bench.name}.sp").read_text() for bench in benches}
-        inputs = {("scripts/crossings.py" if name == "fullscale_lg" else f"benches/{name}.sp"): fingerprint(text)
-                  for name, text in decks.items()}
+        decks = {bench.name: bench_source(bench) for bench in benches}
+        inputs = {source_name(bench): fingerprint(decks[bench.name]) for bench in benches}
         temps = {bench.name: bench_temperature(bench, rows) for bench in benches}
         cells = {}
         for bench in benches:

@@ -136,7 +136,7 @@ def netlist_lines(header, netlist, vref, planted):
         "",
         "* bias, core and the sampling common mode",
         "xbias vbp vbn vref vdda 0 bias",
-        "xcore inp inn latch trim4 trim3 trim2 trim1 trim0 vbp vbn vref trim_gate trim_gate cmp cmpb vdda 0 comparator",
+        "xcore inp inn latch trim4 trim3 trim2 trim1 trim0 vbp vref trim_gate trim_gate cmp cmpb vdda 0 comparator",
         "xvcm vcm vref vdda 0 vcm",
         "ccmp cmp 0 10f",
         "ccmpb cmpb 0 10f",
