@@ -21,7 +21,8 @@ The analog blocks are one file each:
    * - Sampler
      - ``sampler.sv``
      - Follows the selected path with the time constant ``track_tau`` while
-       ``sel_hg`` or ``sel_lg`` is high, and holds it when ``ts`` falls
+       ``sel_hg`` or ``sel_lg`` is high, and holds it plus a noise draw of
+       ``sampling_noise`` when ``ts`` falls
    * - DAC
      - ``binary_dac.sv``
      - The DAC level is the sum of ``dac_weight[k]`` over the set bits, in
@@ -35,8 +36,9 @@ The analog blocks are one file each:
 
 The comparator holds its last decision until the next one, also from one
 frame into the next, so the first decision of a frame sees the last decision
-of the frame before. The noise draws come from ``$dist_normal`` with the
-file's seed, so a run repeats exactly. ``python/slaqo/model.py`` compiles
+of the frame before. The noise draws come from ``$dist_normal`` in three
+streams (comparator, sampling and range) seeded from the file's seed, so a
+run repeats exactly and a change of one noise leaves the others' draws alone. ``python/slaqo/model.py`` compiles
 the model once and converts a batch of frames back to back in one vvp run
 (2000 frames take under a second). Its ``ModelChannel`` converts one level
 at a time for the production trim search and counts the conversions.
@@ -66,7 +68,10 @@ before ``decision_memory`` existed) is refused by both readers:
      - front-end deck on the analog part, six words, the rest by superposition
    * - ``comparator_noise``
      - input-referred rms noise of one decision
-     - the noise deck at the corner (an estimate from ``.noise``)
+     - the noise deck at the corner, its preamplifier and latch shares
+   * - ``sampling_noise``
+     - rms kT/C noise of one sample, drawn once a conversion
+     - the noise deck at the corner, its sampling share
    * - ``decision_memory``
      - trip point after a held 1 less the trip point after a held 0, either
        sign
@@ -93,6 +98,51 @@ that they draw in the whole-circuit decks. The noise, memory and range decks
 hold their block alone, so their devices draw the same seed's mismatch in
 another order. The memory is the gap at trim 16, searched to 0.004 mV about
 that word's trip point, at the corner's supply and temperature.
+
+Noise
+~~~~~
+
+The noise deck (``benches/noise.sp``) prints three shares of the
+comparator's input-referred noise, in mV rms at the bench's temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - How it is estimated
+     - Drawn
+   * - ``preamp_mv``
+     - ``.noise`` on the core with the latch in reset, output noise from
+       1 kHz to 10 GHz over the low-frequency gain
+     - at every decision
+   * - ``latch_mv``
+     - kT/C of the latch's 29 fF integration nodes over the preamplifier gain
+     - at every decision
+   * - ``sampling_mv``
+     - kT/C of the top plate plus kT/C of the reference capacitor, each
+       capacitance from an ``.ac`` current probe of its node at 1 MHz
+     - once a sample
+
+The core's inputs sit on the capacitances that they meet in a conversion:
+the positive input on the reference capacitor and the negative input on the
+top plate of the capdac array, with the bottom plates on vss. Each plate is
+biased at vcm through a 300 Mohm resistor with ``noisy=0``, because the
+plates float in hold and a resistor's noise there belongs to no circuit of
+the converter. The capacitances come from the cells and include the core's
+input, so a change of the array, the reference capacitor or the pair reaches
+the figure. The noise of the on DAC switches in the bottom-plate paths is
+not in the estimate.
+
+``input_mv`` is the root sum of squares of the three, and the
+comparator_noise row holds it to 0.3 mV at 85 C. The parameter writer gives
+the model the preamplifier and latch shares together as
+``comparator_noise`` and the sampling share as ``sampling_noise``, and it
+refuses a deck output whose ``input_mv`` is not the root sum of squares of
+its shares. The charge on the plates is frozen when the sampling switches
+open, so every decision of a conversion sees the same draw, while the
+preamplifier and latch noise is new at each decision. The deck refers every
+share to the core's input, so the writer divides both parameters by the
+input share, as it does the carries, to give them in input volts.
 
 The production trim search of the levels benches runs on a second model at
 27 C and 1.2 V, whose offset table comes from the same front-end deck run at
@@ -154,8 +204,9 @@ DNL and missing codes
 ---------------------
 
 The dnl bench takes its figures from the model's noise-free transfer, with
-the DAC weights of the bench's own corner and sample and ``comparator_noise``
-set to 0 for the run. Noise is left to the sndr bench. On each path a coarse
+the DAC weights of the bench's own corner and sample and both
+``comparator_noise`` and ``sampling_noise`` set to 0 for the run. Noise is
+left to the sndr bench. On each path a coarse
 ramp from 2 LSB below zero to 2 LSB past the path's last code (927 on the
 high-gain path, 25 mV below its threshold, and 1023 on the low-gain path)
 brackets every transition within half an LSB. Six rounds of bisection then

@@ -22,6 +22,7 @@ module slaqo_sampler (
     realtime released_at = -1.0;
     real     track_time;
     real     selected_input;
+    real     noise;
 
     initial sampled = 0.0;
 
@@ -55,6 +56,10 @@ module slaqo_sampler (
                 sampled = selected_input + (bus_start - selected_input) * $exp(-track_time / track_tau);
             else
                 sampled = selected_input;
+
+            // kT/C frozen on the top plate and the reference capacitor, one draw a sample
+            noise = sampling_noise * $dist_normal(sampling_state, 0, NORMAL_SCALE) / NORMAL_SCALE;
+            sampled = sampled + noise;
         end
         selected_at = -1.0;
     end

@@ -15,6 +15,7 @@ package slaqo_params;
     real dac_weight [BITS];
     real trim_offset [TRIM_WORDS];
     real comparator_noise;
+    real sampling_noise;
     real decision_memory;
     real range_offset;
     real range_noise;
@@ -23,6 +24,7 @@ package slaqo_params;
 
     // noise generator states, seeded from seed
     int  comparator_state;
+    int  sampling_state;
     int  range_state;
 
     bit  loaded = 1'b0;
@@ -102,8 +104,8 @@ package slaqo_params;
     endfunction
 
     // entries read so far
-    bit seen_vref, seen_comparator_noise, seen_decision_memory, seen_range_offset, seen_range_noise;
-    bit seen_track_tau, seen_seed;
+    bit seen_vref, seen_comparator_noise, seen_sampling_noise, seen_decision_memory, seen_range_offset;
+    bit seen_range_noise, seen_track_tau, seen_seed;
     bit seen_weight [BITS];
     bit seen_offset [TRIM_WORDS];
 
@@ -141,8 +143,8 @@ package slaqo_params;
             seed = int'(integer_value(text));
             return "";
         end
-        if (name != "vref" && name != "comparator_noise" && name != "decision_memory" && name != "range_offset"
-                && name != "range_noise" && name != "track_tau")
+        if (name != "vref" && name != "comparator_noise" && name != "sampling_noise" && name != "decision_memory"
+                && name != "range_offset" && name != "range_noise" && name != "track_tau")
             return {"unknown parameter '", name, "'"};
         if (!is_number(text)) return {"value '", text, "' is not a number"};
         value = number_value(text);
@@ -157,6 +159,11 @@ package slaqo_params;
             if (value < 0.0) return "comparator_noise is negative";
             seen_comparator_noise = 1'b1;
             comparator_noise = value;
+        end else if (name == "sampling_noise") begin
+            if (seen_sampling_noise) return "sampling_noise is repeated";
+            if (value < 0.0) return "sampling_noise is negative";
+            seen_sampling_noise = 1'b1;
+            sampling_noise = value;
         end else if (name == "decision_memory") begin
             if (seen_decision_memory) return "decision_memory is repeated";
             seen_decision_memory = 1'b1;
@@ -199,6 +206,7 @@ package slaqo_params;
         foreach (seen_offset[k])
             if (!seen_offset[k]) return $sformatf("trim_offset %0d is missing", k);
         if (!seen_comparator_noise) return "comparator_noise is missing";
+        if (!seen_sampling_noise) return "sampling_noise is missing";
         if (!seen_decision_memory) return "decision_memory is missing";
         if (!seen_range_offset) return "range_offset is missing";
         if (!seen_range_noise) return "range_noise is missing";
@@ -216,6 +224,7 @@ package slaqo_params;
 
         seen_vref = 1'b0;
         seen_comparator_noise = 1'b0;
+        seen_sampling_noise = 1'b0;
         seen_decision_memory = 1'b0;
         seen_range_offset = 1'b0;
         seen_range_noise = 1'b0;
@@ -238,8 +247,9 @@ package slaqo_params;
         message = missing_entry();
         if (message != "") return {path, ": ", message};
 
-        // seed the two noise streams apart
+        // seed the three noise streams apart
         comparator_state = seed;
+        sampling_state = seed ^ 32'h5bd1_e995;
         range_state = seed ^ 32'h2545_f491;
         loaded = 1'b1;
         return "";

@@ -156,7 +156,7 @@ def test_cells_for_benches():
     sampler = crossings.cells_for((ROOT / "benches/sampler_ron.sp").read_text(), owners)
     assert [path.name for path in sampler] == ["sampler.spice", "vcm.spice"]
     noise = crossings.cells_for((ROOT / "benches/noise.sp").read_text(), owners)
-    assert sorted(path.name for path in noise) == ["bias.spice", "comparator.spice", "vcm.spice"]
+    assert sorted(path.name for path in noise) == ["bias.spice", "capdac.spice", "comparator.spice", "vcm.spice"]
     with pytest.raises(crossings.RunError):
         crossings.cells_for("Title\nr1 a 0 1k\n", owners)
 

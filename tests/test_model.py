@@ -3,6 +3,8 @@
 import dataclasses
 import math
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +12,7 @@ import pytest
 
 from slaqo import TRIM_CENTER, TrimSearch, code_to_level, lsb
 from slaqo import logicbench
+from slaqo import model as model_module
 from slaqo.model import (
     Model,
     ModelError,
@@ -31,9 +34,10 @@ MV = 1e-3
 BROKEN = [
     ("model_params_missing.params", None, "trim_offset 17 is missing"),
     ("model_params_repeated.params", 13, "dac_weight 3 is repeated"),
-    ("model_params_garbled.params", 49, "value '2.5e-8x' is not a number"),
-    ("model_params_unknown.params", 51, "unknown parameter 'comparator_gain'"),
+    ("model_params_garbled.params", 50, "value '2.5e-8x' is not a number"),
+    ("model_params_unknown.params", 52, "unknown parameter 'comparator_gain'"),
     ("model_params_no_memory.params", None, "decision_memory is missing"),
+    ("model_params_no_sampling.params", None, "sampling_noise is missing"),
     ("model_params_index.params", 5, "index '1.5' is not an integer"),
 ]
 
@@ -63,7 +67,7 @@ def test_params_round_trip(tmp_path):
     generator = np.random.default_rng(7)
     weights = 0.8 * 2.0 ** np.arange(10) / 1024 * (1 + 0.01 * generator.normal(size=10))
     irregular = Params(vref=0.81, dac_weight=list(weights), trim_offset=list(generator.normal(0, 3e-3, 32)),
-                       decision_memory=-1.3e-4, comparator_noise=2.1e-4,
+                       decision_memory=-1.3e-4, comparator_noise=2.1e-4, sampling_noise=1.1e-4,
                        range_offset=-3.3e-3, range_noise=1.7e-3, track_tau=1.9e-8, seed=12345)
     for params in (Params.ideal(), Params.ideal(vref=0.75), irregular):
         path = tmp_path / "params.txt"
@@ -110,6 +114,7 @@ def test_model_reader_rejects(model, name, line, message):
     "vref 0.8 0.9", "vref nan", "vref 1_0", "vref 0x10", "vref -0.8", "vref 1e999", "vref", "seed 1.0",
     "seed -1", "seed 2147483648", "dac_weight 10 0.1", "dac_weight 3 0", "dac_weight x 0.1",
     "trim_offset 32 0.0", "trim_offset 4", "track_tau -1e-9", "comparator_noise 2e-4.5", "range_offset .",
+    "sampling_noise -1e-4", "sampling_noise 1e-4 2e-4", "sampling_noise",
     "decision_memory 1e-4x", "decision_memory",
 ])
 def test_both_readers_reject_values(model, tmp_path, text):
@@ -144,6 +149,8 @@ def test_params_checked():
     params.comparator_noise = -1e-3
     with pytest.raises(ParamsError):
         params.format()
+    with pytest.raises(ParamsError):
+        dataclasses.replace(Params.ideal(), sampling_noise=-1e-4)
     with pytest.raises(ParamsError):
         dataclasses.replace(Params.ideal(), seed=2**31)
 
@@ -238,6 +245,69 @@ def test_noise(model):
     assert (again == codes).all()
     other = np.array([w.code for w in convert(model, dataclasses.replace(params, seed=4), frames)])
     assert (other != codes).any()
+
+
+def sample_offsets(model, params, codes, count):
+    """Code less the input's code for count samples of each mid-code level, one row a level."""
+    rows = []
+    for code in codes:
+        words = convert(model, params, [hg(code)] * count)
+        rows.append(np.array([w.code for w in words]) - code)
+    return np.array(rows)
+
+
+def test_sampling_noise_once_a_sample(model):
+    # The sampling stream gives one draw a frame whatever the level, so every decision of a frame
+    # sees the same shifted sample and two levels read the same offsets, frame by frame.
+    print("model: sampling noise of 3 LSB rms, drawn once a sample")
+    params = dataclasses.replace(Params.ideal(), sampling_noise=3 * LSB, seed=5)
+    offsets = sample_offsets(model, params, (300, 700), 300)
+    print(f"  codes 300 and 700, 300 samples each: spread {offsets[0].std():.3f} LSB, "
+          f"mean {offsets[0].mean():+.3f} LSB")
+    assert (offsets[0] == offsets[1]).all()
+    assert 2.7 < offsets[0].std() < 3.3
+    assert abs(offsets[0].mean()) < 0.5
+
+    again = sample_offsets(model, params, (300,), 300)
+    assert (again[0] == offsets[0]).all()
+    other = sample_offsets(model, dataclasses.replace(params, seed=6), (300,), 300)
+    assert (other[0] != offsets[0]).any()
+
+
+def test_comparator_noise_is_not_a_sample_draw(model):
+    print("model: comparator noise of 3 LSB rms, drawn at every decision, reads other offsets at each level")
+    params = dataclasses.replace(Params.ideal(), comparator_noise=3 * LSB, seed=5)
+    offsets = sample_offsets(model, params, (300, 700), 300)
+    print(f"  {np.count_nonzero(offsets[0] != offsets[1])} of 300 samples differ between codes 300 and 700")
+    assert (offsets[0] != offsets[1]).any()
+
+
+def stream_codes(model):
+    """Codes of one level with comparator noise alone and with a sampling noise too small to move a code."""
+    params = dataclasses.replace(Params.ideal(), comparator_noise=LSB, seed=3)
+    frames = [hg(512)] * 200
+    alone = [w.code for w in convert(model, params, frames)]
+    beside = [w.code for w in convert(model, dataclasses.replace(params, sampling_noise=1e-4 * LSB), frames)]
+    return alone, beside
+
+
+def test_noise_streams_apart(model):
+    print("model: a sampling noise beside the comparator noise leaves the comparator's draws alone")
+    alone, beside = stream_codes(model)
+    assert alone == beside
+
+
+def test_noise_streams_apart_catches_a_shared_stream(tmp_path, monkeypatch):
+    print("model: the same check on a copy of the model with tests/cases/model_shared_stream.patch planted")
+    copy = tmp_path / "model"
+    shutil.copytree(model_module.MODEL_DIR, copy)
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(CASES / "model_shared_stream.patch")],
+                   check=True)
+    monkeypatch.setattr(model_module, "MODEL_DIR", copy)
+    monkeypatch.setattr(model_module, "MODEL_SOURCES", [copy / path.name for path in model_module.MODEL_SOURCES])
+    alone, beside = stream_codes(Model(tmp_path / "work"))
+    print(f"  {sum(a != b for a, b in zip(alone, beside))} of 200 codes moved")
+    assert alone != beside
 
 
 def test_batch_of_2000(model):

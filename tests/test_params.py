@@ -117,9 +117,9 @@ def written_params(tmp_path, monkeypatch):
     table = table_from_bit_words({word: MV * value for word, value in measured.items()})
     monkeypatch.setattr(writer, "measure_weights", lambda *args: (list(weights), SHARE))
     monkeypatch.setattr(writer, "measure_trim_table", lambda *args, **options: (table, measured))
-    monkeypatch.setattr(writer, "measure_noise", lambda *args: 0.2 * MV)
+    monkeypatch.setattr(writer, "measure_noise", lambda *args: (0.2 * MV, 0.1 * MV))
     monkeypatch.setattr(writer, "measure_range_offset", lambda *args: 3 * MV)
-    monkeypatch.setattr(writer, "measure_memory", lambda *args, **options: types.SimpleNamespace(memory=0.0),
+    monkeypatch.setattr(writer, "measure_memory", lambda *args, **options: types.SimpleNamespace(memory=0.05 * MV),
                         raising=False)
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     return writer.write_params(tmp_path, "hg", "header.spice", "netlist.spice", tmp_path, VDD, VREF, 5), weights
@@ -138,10 +138,22 @@ def test_trim_offset_sign(tmp_path, monkeypatch):
     assert Params.read(tmp_path / writer.PARAMS_FILE) == params
 
 
+def test_core_figures_in_input_volts(tmp_path, monkeypatch):
+    print("params: noise and memory measured at the core's input are divided by the input share")
+    params, _ = written_params(tmp_path, monkeypatch)
+    print(f"  share {SHARE}, noise {params.comparator_noise / MV:.4f} mV, sampling {params.sampling_noise / MV:.4f} mV, "
+          f"memory {params.decision_memory / MV:.4f} mV")
+    assert params.comparator_noise == pytest.approx(0.2 * MV / SHARE)
+    assert params.sampling_noise == pytest.approx(0.1 * MV / SHARE)
+    assert params.decision_memory == pytest.approx(0.05 * MV / SHARE)
+    assert SHARE != 1
+
+
 def test_trim_offset_through_the_model(tmp_path, monkeypatch):
     print("params: the model with the written table flips where the front end did, at trim 16 and 20")
     params, _ = written_params(tmp_path, monkeypatch)
     params.comparator_noise = 0.0
+    params.sampling_noise = 0.0
     model = Model(tmp_path / "model", params)
     frames = []
     for word in (TRIM_CENTER, 20):
@@ -150,3 +162,47 @@ def test_trim_offset_through_the_model(tmp_path, monkeypatch):
     codes = [word.code for word in model.convert(frames)]
     print(f"  codes {codes}")
     assert [code >= FRONTEND_CODE for code in codes] == [False, True] * 2
+
+
+# noise shares
+
+def noise_output(preamp=0.17, latch=0.1, sampling=0.1, total=None, left_out=()):
+    """Lines that the noise deck prints, with its input_mv as the root sum of squares unless given."""
+    shares = {"preamp_mv": preamp, "latch_mv": latch, "sampling_mv": sampling}
+    shares["input_mv"] = total if total is not None else np.sqrt(preamp**2 + latch**2 + sampling**2)
+    lines = ["preamp gain 5.77", "node capacitance top 2262.1 fF, ref 616.3 fF"]
+    lines += [f"{name} = {value:.6g}" for name, value in shares.items() if name not in left_out]
+    return "\n".join(lines) + "\n"
+
+
+def test_noise_shares_known_answer():
+    print("params: preamp and latch shares a decision, the kT/C share once a sample, none counted twice")
+    decision, sample = writer.noise_shares(noise_output(preamp=0.17, latch=0.1, sampling=0.12))
+    print(f"  {decision / MV:.5f} mV a decision, {sample / MV:.5f} mV a sample")
+    assert decision == pytest.approx(np.hypot(0.17, 0.1) * MV, rel=1e-6)
+    assert sample == pytest.approx(0.12 * MV, rel=1e-6)
+    assert decision**2 + sample**2 == pytest.approx((0.17**2 + 0.1**2 + 0.12**2) * MV**2, rel=1e-5)
+
+
+def test_written_params_carry_both_noises(tmp_path, monkeypatch):
+    # The synthetic deck reads 0.2 and 0.1 mV at the core, which the input reaches through SHARE.
+    print("params: the written file holds the noise of a decision and of a sample, in input volts")
+    params, _ = written_params(tmp_path, monkeypatch)
+    assert params.comparator_noise == pytest.approx(0.2 * MV / SHARE, rel=1e-12)
+    assert params.sampling_noise == pytest.approx(0.1 * MV / SHARE, rel=1e-12)
+    text = (tmp_path / writer.PARAMS_FILE).read_text().splitlines()
+    assert f"comparator_noise {params.comparator_noise!r}" in text
+    assert f"sampling_noise {params.sampling_noise!r}" in text
+
+
+@pytest.mark.parametrize("output, message", [
+    (noise_output(left_out=("sampling_mv",)), "printed no sampling_mv"),
+    (noise_output(left_out=("input_mv",)), "printed no input_mv"),
+    (noise_output(total=0.2), "shares add to"),
+    (noise_output(sampling=0.0), "sampling_mv = 0.0, not a positive noise"),
+    (noise_output().replace("latch_mv = 0.1", "latch_mv = nan"), "latch_mv = nan"),
+])
+def test_noise_shares_rejects(output, message):
+    print(f"params: noise deck output refused ({message})")
+    with pytest.raises(BenchError, match=message):
+        writer.noise_shares(output)

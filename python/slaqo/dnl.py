@@ -171,10 +171,11 @@ def main(argv=None):
     folder, header, netlist, vdd, vref = bench_setting()
     root = Path.cwd()
 
-    # weights of this sample and no comparator noise; a constant offset moves no code width
+    # weights of this sample and no noise; a constant offset moves no code width
     params = write_params(folder, "hg", header, netlist, root, vdd, vref, signoff_seed(), table=False)
-    print(f"dnl: comparator noise {params.comparator_noise * 1e3:.4f} mV rms left to sndr, 0 here", flush=True)
-    model = Model(folder / "model", dataclasses.replace(params, comparator_noise=0.0))
+    print(f"dnl: comparator noise {params.comparator_noise * 1e3:.4f} mV and sampling noise "
+          f"{params.sampling_noise * 1e3:.4f} mV rms left to sndr, 0 here", flush=True)
+    model = Model(folder / "model", dataclasses.replace(params, comparator_noise=0.0, sampling_noise=0.0))
 
     worst = 0.0
     missing_total = 0

@@ -43,7 +43,8 @@ INTEGER = re.compile(r"[+-]?\d{1,12}")
 # $error, $fatal and vvp's own errors; any of them voids the run
 ERROR_TEXT = re.compile(r"^\s*(ERROR|FATAL|Error|error)\b|VVP error")
 
-SCALARS = ("vref", "comparator_noise", "decision_memory", "range_offset", "range_noise", "track_tau")
+SCALARS = ("vref", "comparator_noise", "sampling_noise", "decision_memory", "range_offset", "range_noise", "track_tau")
+NONNEGATIVE = ("comparator_noise", "sampling_noise", "range_noise", "track_tau")
 
 
 class ParamsError(ValueError):
@@ -83,6 +84,7 @@ class Params:
     trim_offset: list
     decision_memory: float
     comparator_noise: float = 0.0
+    sampling_noise: float = 0.0
     range_offset: float = 0.0
     range_noise: float = 0.0
     track_tau: float = 0.0
@@ -114,14 +116,14 @@ class Params:
             if len(self.trim_offset) != TRIM_WORDS:
                 raise ValueError(f"{len(self.trim_offset)} trim offsets, expected {TRIM_WORDS}")
             values = [self.vref, *self.dac_weight, *self.trim_offset, self.comparator_noise,
-                      self.decision_memory, self.range_offset, self.range_noise, self.track_tau]
+                      self.sampling_noise, self.decision_memory, self.range_offset, self.range_noise, self.track_tau]
             if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
                 raise ValueError("a value is not a finite number")
             if self.vref <= 0:
                 raise ValueError("vref must be positive")
             if min(self.dac_weight) <= 0:
                 raise ValueError("dac_weight must be positive")
-            for name in ("comparator_noise", "range_noise", "track_tau"):
+            for name in NONNEGATIVE:
                 if getattr(self, name) < 0:
                     raise ValueError(f"{name} is negative")
             if isinstance(self.seed, bool) or not isinstance(self.seed, int) \
@@ -197,7 +199,7 @@ class Params:
                     raise ValueError(f"{name} is repeated")
                 if name == "vref" and value <= 0:
                     raise ValueError("vref must be positive")
-                if name in ("comparator_noise", "range_noise", "track_tau") and value < 0:
+                if name in NONNEGATIVE and value < 0:
                     raise ValueError(f"{name} is negative")
                 values[name] = value
             except ValueError as error:

@@ -1,5 +1,6 @@
 """Model parameters from block simulations at one corner and mismatch sample."""
 
+import math
 import re
 from pathlib import Path
 
@@ -26,6 +27,8 @@ DWELL_NS = 20
 # the input step that gives the input's share of the top-plate charge: +-8 LSB about mid scale
 INPUT_STEP_LSB = 8
 WEIGHT_RELTOL = "1e-5"
+# the noise deck prints six digits, so its total and shares may differ by rounding alone
+NOISE_RELTOL = 1e-4
 
 
 def carry_codes(bit):
@@ -211,11 +214,28 @@ def printed(output, name, source):
         raise BenchError(f"{source} printed {name} = {match.group(1)!r}") from None
 
 
+def noise_shares(output, source="noise deck"):
+    """Comparator noise of one decision and sampled kT/C of one sample, volts rms, from the noise deck's output.
+
+    The preamplifier and latch shares are drawn at every decision, the sampling share once a sample,
+    so each share goes to exactly one of the two. The deck's input_mv must be their root sum of squares.
+    """
+    preamp, latch, sampling, total = (printed(output, name, source)
+                                      for name in ("preamp_mv", "latch_mv", "sampling_mv", "input_mv"))
+    for name, value in (("preamp_mv", preamp), ("latch_mv", latch), ("sampling_mv", sampling)):
+        if not value > 0:
+            raise BenchError(f"{source} printed {name} = {value}, not a positive noise")
+    shares = math.sqrt(preamp**2 + latch**2 + sampling**2)
+    if abs(total - shares) > NOISE_RELTOL * shares:
+        raise BenchError(f"{source} printed input_mv = {total}, but its shares add to {shares:.6g} mV")
+    return 1e-3 * math.hypot(preamp, latch), 1e-3 * sampling
+
+
 def measure_noise(folder, header, netlist, root):
-    """Comparator input noise in volts rms, the estimate of the noise deck at this corner."""
+    """Comparator noise of one decision and sampled kT/C, volts rms, the estimate of the noise deck at this corner."""
     deck = folder / "noise.sp"
     deck.write_text(bench_deck("noise", header, netlist, root))
-    return 1e-3 * printed(run_ngspice(deck, folder), "input_mv", "noise deck")
+    return noise_shares(run_ngspice(deck, folder))
 
 
 def measure_range_offset(folder, header, netlist, root, threshold):
@@ -253,13 +273,17 @@ def write_params(folder, path_name, header, netlist, root, vdd, vref, seed, tabl
               + " mV", flush=True)
 
     print("params: comparator noise, memory and range trip point", flush=True)
-    noise = measure_noise(folder, header, netlist, root)
-    memory = measure_memory(folder, header, netlist, vref, vdd, signoff_float("SIGNOFF_TEMP")).memory
+    # Divide by the input share, as the carries are: the noise and offset decks work at the core's input.
+    core_noise, core_sampling = measure_noise(folder, header, netlist, root)
+    noise, sampling = core_noise / share, core_sampling / share
+    core_memory = measure_memory(folder, header, netlist, vref, vdd, signoff_float("SIGNOFF_TEMP")).memory
+    memory = core_memory / share
     range_offset = measure_range_offset(folder, header, netlist, root, PATHS[path_name]["threshold"])
-    print(f"params: noise {1e3 * noise:.4f} mV rms, memory {1e3 * memory:+.4f} mV, "
+    print(f"params: noise {1e3 * core_noise:.4f} mV rms a decision and {1e3 * core_sampling:.4f} mV rms a sample "
+          f"at the core, {1e3 * noise:.4f} and {1e3 * sampling:.4f} mV at the input, memory {1e3 * memory:+.4f} mV, "
           f"range offset {1e3 * range_offset:.3f} mV", flush=True)
     params = Params(vref=vref, dac_weight=weights, trim_offset=trim_offset, comparator_noise=noise,
-                    decision_memory=memory, range_offset=range_offset, range_noise=0.0, track_tau=TRACK_TAU,
-                    seed=seed)
+                    sampling_noise=sampling, decision_memory=memory, range_offset=range_offset, range_noise=0.0,
+                    track_tau=TRACK_TAU, seed=seed)
     params.write(folder / PARAMS_FILE)
     return params

@@ -46,6 +46,8 @@ def main(argv=None):
 
     # weights and noise of this corner; a constant offset only moves the mean
     params = write_params(folder, "lg", header, netlist, Path.cwd(), vdd, vref, signoff_seed(), table=False)
+    print(f"sndr: {1e3 * params.comparator_noise:.4f} mV rms at each decision, "
+          f"{1e3 * params.sampling_noise:.4f} mV rms once a sample", flush=True)
     model = Model(folder / "model", params)
 
     # one record, high-gain input held at vdda so that the low-gain path is chosen
