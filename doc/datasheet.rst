@@ -39,7 +39,7 @@ Block diagram
                                  switches ──► capdac ─────►│ preamplifier   │
                                  (1024 x 2.17 fF)       ref│ + trim DAC     │◄── trim[4:0]
     vref ──► decap (10 pF or more)                 ───────►│ + latch        │
-    bias (constant gm, start-up) ── vbp, vbn ─────────────►│ (drawn core)   │
+    bias (constant gm, start-up) ── vbp ──────────────────►│ (drawn core)   │
     vcm (2/5 vdda, 50 pF MIM)  ──► top plate and reference side└────────────────┘
 
 The capacitor array is binary weighted, 1024 units of cap_cmim (1.15 x 1.15
@@ -54,6 +54,20 @@ synthesised to the kit's sg13g2 standard cells.
    The drawn comparator core: a cross-coupled input quad, interdigitated load
    resistors with dummies, the trim DAC units in a common-centroid array and
    the latch mirrored about the centre line.
+
+The core measures 81.5 x 148.3 um. ``layout/comparator.py`` places every
+device at a coordinate written in the script and draws the left half of each
+row, then the same half mirrored about the centre line with its nets swapped.
+A substrate tie ring surrounds the input quad and another the loads, and the
+quad's well is tapped at both ends. The trim units sit in one row, each bit's
+units and the eight reference diodes in pairs of columns at one distance from
+the centre line, with bit 0 and the extra unit on the two centre columns.
+``layout/matching.py`` extracts the drawn core with the kit's KLayout deck,
+finds each matched group by its nets, and prints the distance between the
+centroids of its halves. It also compares the couplings of mirrored nets in
+the sign-off extraction. The matching rows of the comparator configuration
+hold these figures, and a planted slip of the quad into a side-by-side pair
+must fail them.
 
 Operating conditions
 --------------------
@@ -115,11 +129,16 @@ Ports
      - 16 MHz clock
    * - rst_n
      - input
-     - asynchronous reset, active low. It clears dout and valid
+     - reset, active low. It is asserted asynchronously and clears dout,
+       valid and every switch phase at once. Its release is synchronised by
+       two flip-flops, so the logic leaves reset just after the second rising
+       edge after rst_n rises
    * - start
      - input
-     - registered on a rising edge, and the frame begins at the next one.
-       Held high, the macro converts back to back
+     - registered on a rising edge. When idle, the frame begins at the next
+       edge. A start registered during a frame is held, and the next frame
+       begins right after the current one. Only one start is held. Held high,
+       the macro converts back to back
    * - trim[4:0]
      - input
      - offset trim word, offset binary, 16 is no correction
@@ -134,7 +153,12 @@ Conversion frame
 ----------------
 
 A frame is 16 cycles of clk (62.5 ns each). Cycle 0 starts on the rising edge
-after the one that registered start.
+after the one that registered start, or on the edge that ends the current
+frame if start was registered during it. After reset, start is registered
+from the third rising edge after rst_n rises. If rst_n rises right at an
+edge, that edge may count as the first. The verification benches release
+rst_n at 40 ns and raise start at 150 ns, so the first frame begins at
+250 ns.
 
 .. list-table::
    :header-rows: 1
@@ -185,8 +209,10 @@ Offset trim
 -----------
 
 Production trims each channel once, at 27 C and 1.2 V, and the word holds at
-every corner because the trim current is vref across an rhigh resistor that
-tracks the bias resistor. The search is ``TrimSearch`` in the Python module
+every corner because the trim current is vref/4 across an rhigh resistor that
+tracks the bias resistor. A PMOS-input amplifier forces vref/4 across the
+resistor through an NMOS driver, and eight diode-connected units carry that
+current, which every trim unit mirrors. The search is ``TrimSearch`` in the Python module
 ``slaqo.trim``. It only converts, so you need no access to the comparator
 itself.
 

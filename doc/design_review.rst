@@ -293,13 +293,23 @@ each of them is listed in ``signoff/pending`` until then.
    * - D6
      - No bench measures the matching of the drawn core.
      - serious
-     - Taken with the redrawn core.
-     - Pending.
+     - ``layout/matching.py`` extracts the drawn core with the kit's KLayout
+       deck, groups the devices by their nets and prints the centroid
+       distance of the input quad, the loads, each trim bit and the
+       reference units, and the largest mirrored coupling difference of the
+       sign-off extraction.
+     - ``quad_centroid``, ``load_centroid``, ``trim_centroid`` and
+       ``mirror_coupling`` in the comparator configuration, and the planted
+       ``quad_slip`` fault, which must fail ``quad_centroid``.
    * - D7
      - The layout script has grown into a general router.
      - serious
-     - Taken with the redrawn core.
-     - Pending.
+     - ``layout/comparator.py`` was written again with fixed coordinates and
+       tracks, each row's left half mirrored with its nets swapped, and no
+       search (``doc/failures/layout-fixed-coordinates.rst``). It has 566
+       lines, against the 300 to 400 asked for, because of the new
+       amplifier, the one-row unit array and a clash check of its own.
+     - The matching rows of D6.
    * - D8
      - CI took 95 minutes on 8 cores.
      - serious
@@ -309,24 +319,51 @@ each of them is listed in ``signoff/pending`` until then.
    * - D9
      - The trim reference amplifier's input device is in triode at 1.08 V.
      - minor
-     - Taken with the redrawn core.
-     - Pending.
+     - The trim current is vref/4 across a quarter of the resistor, forced by
+       a PMOS-input amplifier through an NMOS follower into eight
+       diode-connected units (``doc/failures/trim-amplifier-headroom.rst``).
+     - ``loop_stability`` at every corner, and the stability and offset
+       benches at the three crossings (``doc/crossings.rst``).
    * - D10
      - The noise estimate counts the bench's source resistors and misses the
        sampled kT/C.
      - minor
-     - Taken with the redrawn core.
-     - Pending.
+     - The core's inputs sit on the capdac array and the reference capacitor
+       in hold, biased through noiseless resistors, and the kT/C of both
+       measured capacitances is a share of ``input_mv``. The model draws it
+       once a sample (``doc/failures/noise-estimate-sources.rst``).
+     - ``comparator_noise``, ``sndr``, and the model's sampling-noise tests.
    * - D11
      - Slips in the parameter writer passed every test.
      - minor
      - Known-answer tests for the input share, both sides of a carry, the
        sign of the trim offset and the end codes.
      - ``tests/test_params.py`` and ``tests/test_dnl.py``.
-   * - D12 to D15
-     - A start during a frame is lost, the reset release is not
-       synchronised, the flow routes another netlist, and no substrate tie
-       sits near the pair and loads.
+   * - D12
+     - A start pulse during a frame is lost.
      - minor
-     - Taken with the redrawn core and the logic.
-     - Pending.
+     - One request is held and starts the frame after the current one
+       (``doc/failures/start-during-frame.rst``).
+     - The logic bench, a one-cycle start at every cycle of a frame, on RTL
+       and gates, and a planted lost-start bug that it must catch.
+   * - D13
+     - The reset is called asynchronous but timed as synchronous.
+     - minor
+     - Asynchronous assertion, release through two flip-flops
+       (``doc/failures/reset-release.rst``).
+     - The logic and reset benches, a release at eight phases of the clock,
+       and a planted one-stage synchroniser that they must catch.
+   * - D14
+     - The flow routes another netlist, at nominal RC.
+     - minor
+     - The flow routes the netlist that the benches simulate, checks its
+       cells against it, and times the slow corner at the kit's maximum and
+       the fast at its minimum RC ratios (``doc/failures/flow-netlist.rst``).
+     - ``flow_setup``, ``flow_hold``, ``flow_drc`` and ``tests/test_flow.py``.
+   * - D15
+     - No substrate tie sits near the pair and loads.
+     - minor
+     - A substrate tie ring around the quad (1.7 to 2.4 um away) and another
+       around the loads (1.0 to 2.3 um), and the quad's well tapped at both
+       ends.
+     - DRC and LVS of the comparator configuration.

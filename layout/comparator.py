@@ -5,85 +5,45 @@ import sys
 
 import pya
 
-# Device sizes, from cells/comparator.spice (w and l in um)
+OUTPUT = "build/layout/comparator.gds"
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "pSD": (14, 0), "Via1": (19, 0), "SalBlock": (28, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "EXTBlock": (111, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+}
+SPACING = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21}
 
-# preamp
-PREAMP_TAIL = dict(w=100, l=0.5, ng=20)
-PREAMP_PAIR = dict(w=25, l=0.5, ng=4)
-PREAMP_LOAD = dict(w=2.2, l=25.4)
-LOAD_SEGMENTS = 2
-LOAD_DUMMIES = 1
-
-# trim DAC: reference amplifier, units (sense is the reference branch, dh the extra unit), switches
-OTA_TAIL = dict(w=0.5, l=8, ng=1)
-OTA_PAIR = dict(w=1, l=1, ng=1)
-OTA_MIRROR = dict(w=1, l=2, ng=1)
-COMPENSATION = dict(w=10, l=5, ng=2)
-TRIM_RESISTOR = dict(w=0.5, l=144)
-TRIM_RESISTOR_SEGMENTS = 10
+# Sizes from cells/comparator.spice (w and l in um)
+PAIR = dict(w=25, l=0.5, ng=4)
+TAIL = dict(w=100, l=0.5, ng=20)
+LOAD = dict(w=2.2, l=12.7)             # two segments a load, 25.4 um in all
+DIVIDER = dict(w=0.5, l=18)            # four segments a 72 um divider resistor, two for the 36 um xrt
+OTA_TAIL = dict(w=1, l=0.5, ng=1)
+OTA_PAIR = dict(w=2, l=4, ng=1)
+OTA_MIRROR = dict(w=0.5, l=16, ng=1)
+DRIVER = dict(w=8, l=0.5, ng=1)
+DECAP = dict(w=10, l=5, ng=2)
+COMPENSATION = dict(w=20, l=20)
 UNIT = dict(w=0.5, l=5, ng=1)
-UNIT_COUNTS = {"sense": 8, "d0": 1, "d1": 2, "d2": 4, "d3": 8, "d4": 16, "dh": 1}
-UNIT_ROWS = 2
-SWITCH = dict(w=0.15, l=0.13, ng=1)
+SWITCHES = dict(w=0.3, l=0.13, ng=2)   # a unit's two 0.15 um switches as two fingers on its drain
 INVERTER_P = dict(w=0.5, l=0.13, ng=1)
 INVERTER_N = dict(w=0.3, l=0.13, ng=1)
-TRIM_BITS = 5
-
-# latch
-# The clock inverter is drawn in two fingers so that its clkb drain sits on the centre line.
-LATCH_CLOCK_P = dict(w=2, l=0.13, ng=2)
-LATCH_CLOCK_N = dict(w=1, l=0.13, ng=2)
-LATCH_TAIL = dict(w=4, l=0.13, ng=2)
 LATCH_PAIR = dict(w=4, l=0.3, ng=2)
-LATCH_CROSS_P = dict(w=2, l=0.13, ng=1)
-LATCH_CROSS_N = dict(w=1, l=0.13, ng=1)
-LATCH_RESET = dict(w=0.5, l=0.13, ng=1)
+LATCH_TAIL = dict(w=4, l=0.13, ng=2)
+CLOCK_P = dict(w=2, l=0.13, ng=2)
+CLOCK_N = dict(w=1, l=0.13, ng=2)
+CROSS_P = dict(w=2, l=0.13, ng=1)
+GATE_1U = dict(w=1, l=0.13, ng=1)      # cross NMOS, NAND devices, set and buffer PMOS
+GATE_HALF = dict(w=0.5, l=0.13, ng=1)  # reset switches, set and buffer NMOS
 LATCH_CAP = dict(w=4, l=4)
-SET_P = dict(w=1, l=0.13, ng=1)
-SET_N = dict(w=0.5, l=0.13, ng=1)
-NAND_P = dict(w=1, l=0.13, ng=1)
-NAND_N = dict(w=1, l=0.13, ng=1)
-BUFFER_P = dict(w=1, l=0.13, ng=1)
-BUFFER_N = dict(w=0.5, l=0.13, ng=1)
 
-# ports of the comparator subcircuit, and inner nets labelled for the benches
-PORTS = ["inp", "inn", "latch", "trim4", "trim3", "trim2", "trim1", "trim0", "vbp", "vbn",
-         "vref", "amp_out", "unit_gate", "cmp", "cmpb", "vdda", "vss"]
-PROBES = ["outp", "outn"]
-
-# Mirrored nets, left one first, with the distance of their spines from the centre line (nm)
-# A name ending in ".g" is the gate side of a cross-coupled net. It has its own spine on the far
-# side, joined to the net's spine by a Metal4 link, so that every channel track stays on one side.
-PAIRS = {("outn", "outp"): 1800, ("inp", "inn"): 4200, ("xa", "xb"): 2400, ("oa", "ob"): 1200,
-         ("ob.g", "oa.g"): 3600, ("oab", "obb"): 2400, ("hq", "hqb"): 3000, ("hqb.g", "hq.g"): 4200,
-         ("cmpb", "cmp"): 4800, ("n2", "n1"): 1800}
-# nets that are their own mirror image, on the centre line or on two spines at the given distance
-CENTRED = {"clkb": 0, "latch": 600, "pre_tail": 0, "vbp": 0, "latch_tail": 0, "vdda": 5400, "vss": 6000}
-MIRROR = {**{a: b for a, b in PAIRS}, **{b: a for a, b in PAIRS}}
-SIDE = {**{a: -1 for a, b in PAIRS}, **{b: 1 for a, b in PAIRS}}
-
-OUTPUT = "build/layout/comparator.gds"
-
-# Layers and rules (nm)
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "pSD": (14, 0),
-    "nSD": (7, 0), "EXTBlock": (111, 0), "SalBlock": (28, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0),
-    "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
-}
-CONT = 160
-VIA = 190
-PAD = 290
-TRACK = 290
-TRACK_PITCH = 500
-OUTPUT_TRACK = 200
-SPINE = 300
-SPINE_PITCH = 600
-ROW_GAP = 600
-WELL_GAP = 2000
-LINK_GAP = 4000
-COLUMN_GAP = 2000
+# Mirrored nets, left one first. A name ending in ".g" is the far gate side of a cross-coupled net.
+SWAP = {}
+for left, right in [("inp", "inn"), ("outn", "outp"), ("xa", "xb"), ("oa", "ob"), ("oab", "obb"), ("hq", "hqb"),
+                    ("n2", "n1"), ("cmpb", "cmp"), ("ob.g", "oa.g"), ("hqb.g", "hq.g")]:
+    SWAP[left], SWAP[right] = right, left
+EDGE = {"vdda": 40.0, "vss": 40.6}     # supply spines at both edges
 
 
 def fail(message):
@@ -93,32 +53,29 @@ def fail(message):
 
 
 def nm(value):
-    return snap(value * 1000)
+    return int(round(value * 200)) * 5
 
 
-def snap(value):
-    return int(round(value / 5)) * 5
-
-
-# Layout and PCell set-up
 if os.path.exists(OUTPUT):
     os.remove(OUTPUT)
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
-top = layout.create_cell("comparator")
+core = layout.create_cell("comparator")
 layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+owned = {name: [] for name in SPACING}
+lanes = {}
+edges = {"vdda": set(), "vss": set()}
 pcells = {}
 
 
 def pcell(kind, **params):
     key = (kind, tuple(sorted(params.items())))
     if key not in pcells:
-        values = {key: f"{round(value, 4):g}u" if key in ("w", "l") else str(value) for key, value in params.items()}
-        cell = layout.create_cell(kind, "SG13_dev", values)
-        if cell is None:
+        values = {name: f"{value:g}u" if name in ("w", "l") else str(value) for name, value in params.items()}
+        pcells[key] = layout.create_cell(kind, "SG13_dev", values)
+        if pcells[key] is None:
             fail(f"PCell {kind} not found: is KLAYOUT_PATH set to the kit's klayout folder?")
-        pcells[key] = cell
     return pcells[key]
 
 
@@ -127,836 +84,483 @@ def boxes(cell, name):
     return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: box.left)
 
 
-class Block:
-    """Shapes in row coordinates, placed later by an offset and mirrored in y when flipped."""
-
-    def __init__(self, name, flip=False):
-        self.name = name
-        self.flip = flip
-        self.shapes = []
-        self.instances = []
-        self.rails = []
-        self.channels = []
-        self.taps = []
-        self.wells = []
-        self.obstacles = []
-        self.low = 0
-        self.high = 0
-        self.left = 0
-        self.right = 0
-        self.offset = 0
-        self.dx = 0
-        self.trunk = True
-        self.column = None
-
-    def rect(self, name, x1, y1, x2, y2):
-        x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
-        self.shapes.append((name, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-        self.left = min(self.left, x1, x2)
-        self.right = max(self.right, x1, x2)
-
-    def inst(self, cell, trans):
-        self.instances.append((cell, trans))
-        box = trans * cell.bbox()
-        self.left = min(self.left, box.left)
-        self.right = max(self.right, box.right)
-
-    def cut(self, name, size, x, y):
-        self.rect(name, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-    def via1(self, x, y):
-        self.cut("Via1", VIA, x, y)
-        self.cut("Metal1", PAD, x, y)
-        self.cut("Metal2", PAD, x, y)
-
-    def place(self, bottom, centre=0):
-        self.offset = bottom + self.high if self.flip else bottom - self.low
-        self.dx = snap(centre - (self.left + self.right) / 2)
-
-    def gy(self, y):
-        return self.offset - y if self.flip else self.offset + y
-
-    def gbox(self, x1, y1, x2, y2):
-        y1, y2 = self.gy(y1), self.gy(y2)
-        return pya.Box(x1 + self.dx, min(y1, y2), x2 + self.dx, max(y1, y2))
-
-    def span(self):
-        return self.left + self.dx, self.right + self.dx
-
-    def emit(self):
-        for name, x1, y1, x2, y2 in self.shapes:
-            top.shapes(layer[name]).insert(self.gbox(x1, y1, x2, y2))
-        for cell, trans in self.instances:
-            mirror = pya.Trans(pya.Trans.M0, self.dx, self.offset) if self.flip else pya.Trans(self.dx, self.offset)
-            top.insert(pya.CellInstArray(cell.cell_index(), mirror * trans))
+def place(cell, x, y, rotation=pya.Trans.R0):
+    core.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, nm(x), nm(y))))
 
 
-class Channel:
-    """Metal2 tracks beside a row, one lane per net, reached by Metal1 stubs (None in order is an empty lane).
+def rect(name, x1, y1, x2, y2, net=None):
+    box = pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+    core.shapes(layer[name]).insert(box)
+    if net and name in owned:
+        owned[name].append((net.split(".")[0], box))
 
-    Two mirrored nets share a lane when each has its pins on its own side of the centre line. When
-    each has them on the other side, they cross over at the centre line between two lanes.
-    """
 
-    def __init__(self, block, edge, direction, pins, order=()):
-        self.block = block
-        self.tracks = {}
-        self.shared = []
-        names = [net for net in order if net is None or any(pin[0] == net for pin in pins)]
-        for net, x, y, width in pins:
-            if net not in names:
-                names.append(net)
+def cut(name, x, y, size):
+    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-        # sort mirrored pairs by the side of their pins
-        sides = {}
-        for net, x, y, width in pins:
-            sides.setdefault(net, set()).add((x > 0) - (x < 0))
-        lanes = []
-        crossed = None
-        for net in names:
-            if net is not None and any(net in lane for lane in lanes):
-                continue
-            twin = MIRROR.get(net)
-            if net is None or twin not in sides:
-                lanes.append([net])
-            elif sides[net] == {SIDE[net]} and sides[twin] == {SIDE[twin]}:
-                lanes.append([net, twin])
-                self.shared.append((net, twin))
-            elif sides[net] == {-SIDE[net]} and sides[twin] == {-SIDE[twin]} and crossed is None:
-                crossed = (len(lanes), net, twin)
-                lanes += [[], [net, twin]]
-                self.shared.append((net, twin))
+
+def via(number, x, y, net, flat=False):
+    # Metal1 and Metal2 pads sit on stubs and lanes. Upper pads are 0.5 um long for the area rule,
+    # and lie along a Metal4 link when flat.
+    cut(f"Via{number}", x, y, 0.19)
+    for name in (f"Metal{number}", f"Metal{number + 1}"):
+        if name in ("Metal1", "Metal2"):
+            half = (0.145, 0.145)
+        else:
+            half = (0.25, 0.15) if flat and name == "Metal4" else (0.15, 0.25)
+        rect(name, x - half[0], y - half[1], x + half[0], y + half[1], net)
+
+
+def lane(net, y, *xs):
+    lanes.setdefault((net, round(y, 3)), []).extend(xs)
+
+
+def stub(net, x, y1, y2):
+    rect("Metal1", x - 0.08, y1, x + 0.08, y2, net)
+    via(1, x, y2, net)
+    lane(net, y2, x)
+
+
+def spine(net, x, ys, ends=()):
+    # Metal3 with vias onto the net's lanes at ys; ends only stretch it
+    rect("Metal3", x - 0.15, min([*ys, *ends]) - 0.25, x + 0.15, max([*ys, *ends]) + 0.25, net)
+    for y in ys:
+        via(2, x, y, net)
+        lane(net, y, x)
+
+
+def label(net, x, y):
+    # outp and outn are probes, text only
+    name = "Metal3.text" if net in ("outp", "outn") else "Metal3.pin"
+    if name == "Metal3.pin":
+        rect(name, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    core.shapes(layer[name]).insert(pya.Text(net, pya.Trans(nm(x), nm(y))))
+
+
+def to_edges(net, y, rail=None):
+    # Run a lane, or a Metal1 rail that spans rail, out to the supply's edge spines.
+    for side in (-1, 1):
+        if rail:
+            rect("Metal1", side * rail, y - 0.18, side * (EDGE[net] - 0.2), y + 0.18, net)
+            via(1, side * (EDGE[net] - 0.45), y, net)
+        lane(net, y, side * EDGE[net])
+        edges[net].add(y)
+
+
+def tap(kind, net, x1, y1, x2, y2):
+    # a substrate (p) or well (n) tie 0.48 um across, with a contact every 0.5 um along it
+    rect("Activ", x1, y1, x2, y2)
+    along = x2 - x1 >= y2 - y1
+    length = x2 - x1 if along else y2 - y1
+    count = int((length - 0.34) / 0.5) + 1
+    for index in range(count):
+        offset = (length - (count - 1) * 0.5) / 2 + index * 0.5
+        cut("Cont", *((x1 + offset, (y1 + y2) / 2) if along else ((x1 + x2) / 2, y1 + offset)), 0.16)
+    rect("Metal1", *((x1, y1 + 0.06, x2, y2 - 0.06) if along else (x1 + 0.06, y1 - 0.1, x2 - 0.06, y2 + 0.1)), net)
+    if kind == "p":
+        rect("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+
+
+def mos(kind, size, x, y, gate, strips, sd_lanes, gate_lanes, flip=False, axis=None):
+    # A MOS PCell with its active's lower left at (x, y), or its mirror image about x = axis. Each
+    # strip runs to its lane, and a poly bar joins the fingers above (below when flipped).
+    cell = pcell(kind, **size)
+    height = boxes(cell, "Activ")[-1].height() / 1000
+    metal, fingers = boxes(cell, "Metal1"), boxes(cell, "GatPoly")
+    if len(strips) != len(metal):
+        fail(f"{kind} at {x}, {y}: {len(strips)} nets for {len(metal)} strips")
+
+    def along(offset):
+        return 2 * axis - (x + offset) if axis is not None else x + offset
+
+    def across(offset):
+        return y + height - offset if flip else y + offset
+
+    rotation = [[pya.Trans.R0, pya.Trans.M90], [pya.Trans.M0, pya.Trans.R180]][flip][axis is not None]
+    place(cell, along(0), across(0), rotation)
+    for box, net in zip(metal, strips):
+        centre = along(box.center().x / 1000)
+        rect("Metal1", centre - 0.08, across(box.bottom / 1000), centre + 0.08, across(box.top / 1000), net)
+        stub(net, centre, across(height / 2), sd_lanes[net])
+
+    # gate bar
+    x1, x2 = fingers[0].left / 1000, fingers[-1].right / 1000
+    if x2 - x1 < 0.3:
+        x1, x2 = (x1 + x2) / 2 - 0.15, (x1 + x2) / 2 + 0.15
+    rect("GatPoly", along(x1), across(height + 0.18), along(x2), across(height + 0.5))
+    for finger in fingers:
+        rect("GatPoly", along(finger.left / 1000), across(height), along(finger.right / 1000), across(height + 0.18))
+    count = max(1, int((x2 - x1 + 0.04) / 0.34))
+    first = (x1 + x2) / 2 - (count * 0.34 - 0.18) / 2
+    for index in range(count):
+        cut("Cont", along(first + index * 0.34 + 0.08), across(height + 0.34), 0.16)
+    rect("Metal1", along(min(x1, first - 0.07)), across(height + 0.21),
+         along(max(x2, first + count * 0.34 - 0.11)), across(height + 0.47), gate)
+    stub(gate, along((x1 + x2) / 2), across(height + 0.34), gate_lanes[gate])
+
+
+def row(kind, y, devices, sd_lanes, gate_lanes, flip=False, centre=(), swap=SWAP):
+    # Draw the left half, then its mirror image with the names swapped, then the centre devices.
+    for x, size, gate, strips in devices:
+        mos(kind, size, x, y, gate, strips, sd_lanes, gate_lanes, flip)
+        mos(kind, size, x, y, swap.get(gate, gate), [swap.get(net, net) for net in strips], sd_lanes, gate_lanes,
+            flip, axis=0)
+    for x, size, gate, strips in centre:
+        mos(kind, size, x, y, gate, strips, sd_lanes, gate_lanes, flip)
+
+
+def channel(base, step, groups):
+    # lane heights, the first group of nets nearest the row
+    return {net: round(base + step * index, 3) for index, group in enumerate(groups) for net in group}
+
+
+def twist(left, right, spine_x, gate_x, low, high, level=4):
+    # Join two mirrored nets to their far halves on two tracks, crossing once at the centre line. The
+    # left net steps over in Metal3 at -0.7 um, the right one turns up on the centre line, so each
+    # spends half its way on either track. Metal4 links get vias at their ends.
+    straight, number, half = f"Metal{level}", 3 if level == 4 else 2, 0.15 if level == 4 else 0.145
+    ends = [(-spine_x, low, left), (spine_x, low, right), (gate_x, high, left), (-gate_x, high, right)]
+    for x, y, net in (ends if level == 4 else []) + [(-0.7, low, left), (0.7, high, left)]:
+        via(number, x, y, net, flat=True)
+    rect(straight, -spine_x, low - half, -0.7, low + half, left)
+    rect("Metal3", -0.85, low, -0.55, high + half, left)
+    rect("Metal3", -0.85, high - half, 0.85, high + half, left)
+    rect(straight, 0.7, high - half, gate_x, high + half, left)
+    rect(straight, 0, low - half, spine_x, low + half, right)
+    rect(straight, -0.15, low - half, 0.15, high + half, right)
+    rect(straight, -gate_x, high - half, 0, high + half, right)
+
+
+# Reference tier: divider and xrt, compensation capacitor, amplifier and bit inverters
+print("drawing the reference tier")
+tap("p", "vss", -38.6, -1.2, 38.6, -0.72)
+to_edges("vss", -0.96, rail=38.6)
+BELOW_N = channel(24.0, 0.5, [["vref", "mir", "amp_out"], ["quarter"], ["sense"], ["unit_gate"],
+                              [f"trimb{bit}" for bit in range(5)], ["vss"]])
+BETWEEN = channel(36.0, 0.5, [[f"trim{bit}" for bit in range(5)] + ["unit_gate", "quarter", "sense", "amp_in"],
+                              ["mir"], ["vbp"]])
+ABOVE_P = channel(43.9, 0.5, [["vdda"], [f"trimb{bit}" for bit in range(5)] + ["ota"], ["mir", "amp_out"]])
+
+# Resistor chain from vref: 12 segments to quarter, 4 to vss (the divider), then 2 for xrt to sense.
+# Segments join at the bottom after an even segment and at the top after an odd one.
+resistor = pcell("rhigh", w=DIVIDER["w"], l=DIVIDER["l"], b=0)
+heads = sorted(boxes(resistor, "Metal1"), key=lambda box: box.bottom)
+taps = {0: "vref", 12: "quarter", 16: "vss", 17: "sense"}
+for index in range(18):
+    x = -38.5 + index
+    place(resistor, x, 1.0)
+    if index < 17:
+        head = heads[-1] if index % 2 else heads[0]
+        rect("Metal1", x + head.left / 1000, 1.0 + head.bottom / 1000, x + 1 + head.right / 1000, 1.0 + head.top / 1000)
+    if index in taps:
+        stub(taps[index], x + 0.25, 1.0 + heads[-1].center().y / 1000, BELOW_N[taps[index]])
+for name, margin in (("pSD", 0.18), ("nSD", 0.18), ("EXTBlock", 0.2)):
+    rect(name, -38.5 - margin, 0.39, -21.0 + margin, 19.61)
+rect("SalBlock", -38.7, 1.0, -20.8, 19.0)
+spine("vref", -37.6, [BELOW_N["vref"]], ends=[BELOW_N["vref"] + 1.0])
+label("vref", -37.6, BELOW_N["vref"] + 1.0)
+
+# Compensation capacitor: bottom plate to vss at its corner, top plate up through a Metal5 island
+place(pcell("cmim", **COMPENSATION), 17.5, 1.0)
+rect("TopMetal1", 26.68, 20.0, 28.32, 23.2)
+cut("TopVia1", 27.5, 22.5, 0.42)
+rect("Metal5", 27.0, 22.0, 28.0, 23.0)
+for x, y, net in ((17.2, 21.3, "vss"), (27.5, 22.5, "amp_out")):
+    via(4, x, y, net)
+    via(3, x, y, net)
+    spine(net, x, [BELOW_N[net]] + ([ABOVE_P[net]] if net == "amp_out" else []), ends=[y])
+label("amp_out", 27.5, 30.0)
+
+# Bit inverters sit between their trim and trimb spines (centre + 0.9 and - 0.9 um), which keep
+# 5.4 um or more from the outn spine.
+INVERTERS = {4: -17.1, 3: -20.7, 2: -24.3, 1: -27.9, 0: -31.5}
+for bit, centre in INVERTERS.items():
+    mos("nmos", INVERTER_N, centre - 0.405, 27.2, f"trim{bit}", [f"trimb{bit}", "vss"], BELOW_N, BETWEEN)
+    mos("pmos", INVERTER_P, centre - 0.405, 38.2, f"trim{bit}", [f"trimb{bit}", "vdda"], ABOVE_P, BETWEEN, flip=True)
+
+# Amplifier: the pair and the mirror each mirrored about x = 17.48
+mos("nmos", OTA_MIRROR, 0.5, 27.2, "mir", ["vss", "mir"], BELOW_N, BETWEEN)
+mos("nmos", OTA_MIRROR, 0.5, 27.2, "mir", ["vss", "amp_out"], BELOW_N, BETWEEN, axis=17.48)
+mos("nmos", DRIVER, 35.2, 27.2, "amp_in", ["sense", "unit_gate"], BELOW_N, BETWEEN)
+mos("pmos", DECAP, -1.2, 38.2, "unit_gate", ["vdda"] * 3, ABOVE_P, BETWEEN, flip=True)
+mos("pmos", OTA_TAIL, 10.5, 38.2, "vbp", ["vdda", "ota"], ABOVE_P, BETWEEN, flip=True)
+mos("pmos", OTA_PAIR, 12.5, 38.2, "quarter", ["mir", "ota"], ABOVE_P, BETWEEN, flip=True)
+mos("pmos", OTA_PAIR, 12.5, 38.2, "sense", ["amp_out", "ota"], ABOVE_P, BETWEEN, flip=True, axis=17.48)
+rect("NWell", -33.0, 37.8, 23.0, 45.5)
+rect("pSD", -1.38, 37.9, 22.64, 43.5)
+for x in (-34.0, -15.0, -1.1, 36.9):
+    tap("p", "vss", x, 27.2, x + 0.48, 28.2)
+    stub("vss", x + 0.24, 27.7, BELOW_N["vss"])
+spine("quarter", 14.0, [BELOW_N["quarter"], BETWEEN["quarter"]])
+spine("sense", 21.0, [BELOW_N["sense"], BETWEEN["sense"]])
+spine("mir", 12.0, [BELOW_N["mir"], BETWEEN["mir"], ABOVE_P["mir"]])
+spine("amp_in", 36.6, [BETWEEN["amp_in"]], ends=[BETWEEN["amp_in"] + 1.0])
+label("amp_in", 36.6, BETWEEN["amp_in"] + 1.0)
+to_edges("vss", BELOW_N["vss"])
+to_edges("vdda", ABOVE_P["vdda"])
+
+
+# Trim unit array
+# One row of 42 columns at a 1.8 um pitch, mirrored about the centre line, with spine gaps on the
+# multiples of 1.8 um. Each group takes both columns at one distance from the centre line, so the
+# centroids of every bit (bit 0 with the extra unit h) and of the reference units lie on it, and
+# dummies close both ends. Every unit is drawn alike, with no metal over its gate but the unit_gate
+# rail, which crosses every gate at the same place. The output lanes lie between vss shields and
+# change places at the centre line, so that outp and outn see the same neighbours.
+print("drawing the unit array")
+Yu = 47.0
+Ys = Yu + 9.0
+ORDER = "04r3424r34143r4243r4"     # groups at x = +-(0.9 + 1.8 k), k = 0 to 19; 0 is bit 0 left, h right
+for group, count in (("4", 8), ("3", 4), ("2", 2), ("1", 1), ("r", 4), ("0", 1)):
+    if ORDER.count(group) != count:
+        fail(f"unit order has {ORDER.count(group)} pairs of group {group}, not {count}")
+UNIT_LANES = channel(Ys + 1.4, 0.5, [[name] for bit in (4, 3, 2, 1, 0) for name in (f"trim{bit}", f"trimb{bit}")]
+                     + [["vdda"]])
+OUTPUT_LANES = {"outn": Yu + 6.9, "outp": Yu + 6.9}     # the low lane on the side of each output's spine
+unit, switches = pcell("pmos", **UNIT), pcell("nmos", **SWITCHES)
+tap("n", "vdda", -37.3, Yu - 1.3, 37.3, Yu - 0.82)
+rect("Metal1", -39.75, Yu - 1.24, 39.75, Yu + 0.3, "vdda")
+for side in (-1, 1):
+    via(1, side * 39.55, Yu - 0.5, "vdda")
+to_edges("vdda", Yu - 0.5)
+rect("NWell", -37.6, Yu - 1.6, 37.6, Yu + 6.0)
+for y in (Yu + 6.4, Yu + 7.9):
+    to_edges("vss", y)
+
+for side in (-1, 1):
+    for distance in range(21):
+        x0 = side * (0.9 + 1.8 * distance)
+        group = "dummy" if distance == 20 else "h" if ORDER[distance] == "0" and side > 0 else ORDER[distance]
+        place(unit, x0 + 0.25, Yu, pya.Trans.R90)
+
+        # gate head, on the side away from the centre line
+        head = x0 + side * 0.7
+        net = "vdda" if group == "dummy" else "unit_gate"
+        rect("GatPoly", x0 + side * 0.43, Yu + 2.69, x0 + side * 0.85, Yu + 2.99)
+        cut("Cont", head, Yu + 2.84, 0.16)
+        rect("Metal1", head - 0.145, Yu + 2.67, head + 0.145, Yu + 3.01, net)
+        if group != "dummy":
+            via(1, head, Yu + 2.84, net)
+            lane("unit_gate", Yu + 2.84, head)
+        if group in ("r", "dummy"):
+            # drain to the gate (reference diode) or to vdda (dummy)
+            rect("Metal1", x0 - side * 0.25, Yu + 5.45, head + side * 0.08, Yu + 5.61, net)
+            rect("Metal1", head - 0.08, Yu + (0.2 if group == "dummy" else 2.9), head + 0.08, Yu + 5.61, net)
+            continue
+
+        # switch pair on the drain: the outp side towards the centre line
+        rect("Metal1", x0 - 0.08, Yu + 5.45, x0 + 0.08, Ys + 0.2, f"d{side}_{distance}")
+        place(switches, x0 - 0.72, Ys)
+        stub("outp", x0 - side * 0.57, Ys + 0.15, Yu + (6.9 if side > 0 else 7.4))
+        stub("outn", x0 + side * 0.57, Ys + 0.15, Yu + (6.9 if side < 0 else 7.4))
+        gates = ("vss", "vdda") if group == "h" else (f"trim{group}", f"trimb{group}")
+        for finger, net in zip((x0 - side * 0.285, x0 + side * 0.285), gates):
+            rect("GatPoly", finger - 0.065, Ys + 0.3, finger + 0.065, Ys + 0.48)
+            rect("GatPoly", finger - 0.15, Ys + 0.48, finger + 0.15, Ys + 0.8)
+            cut("Cont", finger, Ys + 0.64, 0.16)
+            rect("Metal1", finger - 0.13, Ys + 0.51, finger + 0.13, Ys + 0.77, net)
+            if net == "vss":
+                rect("Metal1", finger - 0.08, Ys + 0.6, finger + 0.08, Ys + 7.1, net)
             else:
-                lanes.append([net])
-        heights = [edge + direction * (300 + TRACK // 2 + index * TRACK_PITCH) for index in range(len(lanes))]
-        for lane, y in zip(lanes, heights):
-            for net in lane:
-                if net is not None:
-                    self.tracks[net] = [y, None, None]
-        for net, x, y, width in pins:
-            lane = self.tracks[net][0]
-            if crossed and net in crossed[1:]:
-                lane = heights[crossed[0]]
-            block.rect("Metal1", x - width // 2, y, x + width // 2, lane)
-            block.via1(x, lane)
-            if not (crossed and net in crossed[1:]):
-                self.extend(net, x)
-        if crossed:
-            self.cross(pins, heights[crossed[0]], heights[crossed[0] + 1], *crossed[1:])
-        self.height = 300 + len(lanes) * TRACK_PITCH
-        block.channels.append(self)
+                stub(net, finger, Ys + 0.64, UNIT_LANES[net])
 
-    def cross(self, pins, pin_lane, spine_lane, first, second):
-        # The net with pins on the left steps over in Metal2 on the centre line, and the other
-        # passes under it in Metal1 between two vias 0.6 um either side.
-        left, right = (first, second) if SIDE[first] > 0 else (second, first)
-        block = self.block
-        step = 600
-        low = min(x - width // 2 for net, x, y, width in pins if net == left)
-        high = max(x + width // 2 for net, x, y, width in pins if net == right)
-        block.rect("Metal2", low, pin_lane - TRACK // 2, PAD // 2, pin_lane + TRACK // 2)
-        block.rect("Metal2", -PAD // 2, min(pin_lane, spine_lane), PAD // 2, max(pin_lane, spine_lane))
-        self.extend(left, 0)
-        block.rect("Metal2", step - PAD // 2, pin_lane - TRACK // 2, high, pin_lane + TRACK // 2)
-        block.via1(step, pin_lane)
-        block.rect("Metal1", step - PAD // 2, min(pin_lane, spine_lane), step + PAD // 2, max(pin_lane, spine_lane))
-        block.rect("Metal1", -step - PAD // 2, spine_lane - PAD // 2, step + PAD // 2, spine_lane + PAD // 2)
-        block.via1(-step, spine_lane)
-        self.extend(right, -step)
-
-    def extend(self, net, x):
-        track = self.tracks[net]
-        track[1] = x if track[1] is None else min(track[1], x)
-        track[2] = x if track[2] is None else max(track[2], x)
-
-    def draw(self):
-        # Tracks are at least 0.5 um long, for the Metal2 area rule. The output tracks are drawn at
-        # the minimum width to cut their capacitance, and keep the full pad at each via.
-        spans = {}
-        for net, (y, x1, x2) in self.tracks.items():
-            x1, x2 = min(x1, (x1 + x2) // 2 - 250), max(x2, (x1 + x2) // 2 + 250)
-            spans[net] = (x1 - PAD // 2, x2 + PAD // 2)
-            half = OUTPUT_TRACK // 2 if net in PROBES else TRACK // 2
-            self.block.rect("Metal2", x1 - PAD // 2, y - half, x2 + PAD // 2, y + half)
-        for first, second in self.shared:
-            left, right = sorted((spans[first], spans[second]))
-            if left[1] + 210 > right[0]:
-                fail(f"{self.block.name}: {first} and {second} meet in their shared lane")
+twist("outn", "outp", 1.8, 1.8, Yu + 6.9, Yu + 7.4, level=2)
+lane("outn", Yu + 7.4, 37.47)
+lane("outp", Yu + 7.4, -37.47)
+tap("p", "vss", -37.3, Ys + 7.0, 37.3, Ys + 7.48)
+to_edges("vss", Ys + 7.24, rail=37.3)
+to_edges("vdda", UNIT_LANES["vdda"])
+for bit, centre in INVERTERS.items():
+    spine(f"trim{bit}", centre + 0.9, [BETWEEN[f"trim{bit}"], UNIT_LANES[f"trim{bit}"]])
+    spine(f"trimb{bit}", centre - 0.9, [BELOW_N[f"trimb{bit}"], ABOVE_P[f"trimb{bit}"], UNIT_LANES[f"trimb{bit}"]])
+    label(f"trim{bit}", centre + 0.9, BETWEEN[f"trim{bit}"])
+spine("unit_gate", 3.6, [BELOW_N["unit_gate"], BETWEEN["unit_gate"], Yu + 2.84])
 
 
-def tap_strip(block, kind, net, y):
-    # drawn once the block's width is known
-    block.taps.append((kind, net, y))
-    return y + 480
-
-
-def draw_taps(block):
-    left, right = block.left, block.right
-    for kind, net, y in block.taps:
-        block.rect("Activ", left, y, right, y + 480)
-        for x in range(left + 170, right - 330, 500):
-            block.rect("Cont", x, y + 160, x + CONT, y + 320)
-        block.rect("Metal1", left, y + 60, right, y + 420)
-        if kind == "p":
-            block.rect("pSD", left - 100, y - 100, right + 100, y + 580)
-        block.rails.append((net, left, y + 60, right, y + 420, "Metal1"))
-
-
-# Transistor rows
-def mos_row(name, kind, devices, flip=False, tap=None, well=None, order=(), gate_order=()):
-    """devices: (size, gate net, diffusion nets left to right) or a gap in um."""
-    block = Block(name, flip)
-    placed = []
-    x = 0
-    for item in devices:
-        if not isinstance(item, tuple):
-            x += nm(item)
-            continue
-        size, gate, strips = item
-        cell = pcell(kind, w=size["w"], l=size["l"], ng=size["ng"])
-        active = boxes(cell, "Activ")[-1]
-        metal = [box for box in boxes(cell, "Metal1") if box.height() > 0]
-        fingers = boxes(cell, "GatPoly")
-        if len(strips) != len(metal):
-            fail(f"{name}: {len(strips)} nets for {len(metal)} diffusion strips")
-        placed.append((cell, x - active.left, active, metal, fingers, gate, strips))
-        x += active.width() + 500
-    shift = -(x - 500) // 2
-    height = max(item[2].height() for item in placed)
-    down, up = [], []
-    for cell, origin, active, metal, fingers, gate, strips in placed:
-        origin += shift
-        block.inst(cell, pya.Trans(origin, 0))
-        for box, net in zip(metal, strips):
-            down.append((net, origin + box.center().x, 0, box.width()))
-        # gate bar and contacts
-        top_y = active.height()
-        x1 = origin + fingers[0].left
-        x2 = origin + fingers[-1].right
-        if x2 - x1 < 300:
-            middle = (x1 + x2) // 2
-            x1, x2 = middle - 150, middle + 150
-        block.rect("GatPoly", x1, top_y + 180, x2, top_y + 500)
-        for finger in fingers:
-            block.rect("GatPoly", origin + finger.left, top_y, origin + finger.right, top_y + 180)
-        count = max(1, (x2 - x1 - 140 + 180) // 340)
-        start = (x1 + x2) // 2 - (count * 340 - 180) // 2
-        for index in range(count):
-            block.rect("Cont", start + index * 340, top_y + 260, start + index * 340 + CONT, top_y + 420)
-        block.rect("Metal1", min(x1, start - 70), top_y + 210, max(x2, start + count * 340 - 180 + 70), top_y + 470)
-        up.append((gate, (x1 + x2) // 2, top_y + 400, PAD))
-    Channel(block, -180, -1, down, order)
-    upper = Channel(block, height + 500, 1, up, gate_order)
-    block.low = -180 - block.channels[0].height
-    block.high = height + 500 + upper.height
-    if tap:
-        block.high = tap_strip(block, tap, well if tap == "n" else "vss", block.high + 400) + 100
-    if kind == "pmos":
-        block.wells.append([block.low, block.high + (300 if tap else 0)])
-        block.rect("pSD", block.left - 180, -300, block.right + 180, height + 300)
-    block.kind = kind
-    return block
-
-
-# Resistor rows
-def resistor_row(name, size, ends, jumpers=(), order=()):
-    """ends: (bottom net, top net) per segment, None where a jumper joins it to its neighbour."""
-    block = Block(name)
-    cell = pcell("rhigh", w=size["w"], l=size["l"], b=0)
-    heads = sorted(boxes(cell, "Metal1"), key=lambda box: box.bottom)
-    pitch = nm(size["w"]) + 500
-    shift = -((len(ends) - 1) * pitch) // 2
-    down, up = [], []
-    for index, (bottom, top) in enumerate(ends):
-        x = shift + index * pitch
-        block.inst(cell, pya.Trans(x, 0))
-        centre = x + heads[0].center().x
-        if bottom:
-            down.append((bottom, centre, heads[0].bottom + 10, PAD))
-        if top:
-            up.append((top, centre, heads[-1].top - 10, PAD))
-    for index, side in jumpers:
-        head = heads[0] if side == "bottom" else heads[-1]
-        block.rect("Metal1", shift + index * pitch + head.left, head.bottom,
-                   shift + (index + 1) * pitch + head.right, head.top)
-    length = nm(size["l"])
-    width = nm(size["w"])
-    last = shift + (len(ends) - 1) * pitch
-    # implants and blocks over the row
-    block.rect("pSD", shift - 180, -610, last + width + 180, length + 610)
-    block.rect("nSD", shift - 180, -610, last + width + 180, length + 610)
-    block.rect("EXTBlock", shift - 200, -610, last + width + 200, length + 610)
-    block.rect("SalBlock", shift - 200, 0, last + width + 200, length)
-    lower = Channel(block, -610, -1, down, order)
-    block.low = -610 - lower.height
-    block.high = length + 610
-    if up:
-        upper = Channel(block, length + 610, 1, up)
-        block.high += upper.height
-    block.kind = "res"
-    return block
-
-
-def series(start, end, segments, prefix):
-    ends = []
-    node = start
-    for index in range(segments):
-        following = end if index == segments - 1 else f"{prefix}{index + 1}"
-        ends.append((node, following) if index % 2 == 0 else (following, node))
-        node = following
-    return ends
-
-
-# Trim DAC unit array
-def unit_half(row, grid, flip):
-    """One row of unit cells with its dummies, drawn as the lower half and mirrored for the upper one.
-
-    From the bottom: tap, dummy row, units (sources down, drains up), output bus, the switch pairs
-    (shared drain node in the middle), switch gate bus and substrate tap.
-    """
-    block = Block(f"units_{row}", flip)
-    unit = pcell("pmos", w=UNIT["w"], l=UNIT["l"], ng=1)
-    active = boxes(unit, "Activ")[-1]
-    finger = boxes(unit, "GatPoly")[0]
-    width = active.height()
-    length = active.width()
-    switch = pcell("nmos", w=SWITCH["w"], l=SWITCH["l"], ng=1)
-    switch_active = boxes(switch, "Activ")[-1]
-    switch_strips = [box for box in boxes(switch, "Metal1") if box.height() > 0]
-    switch_finger = boxes(switch, "GatPoly")[0]
-    strip_pitch = switch_strips[1].center().x - switch_strips[0].center().x
-    pitch = max(width + 1000, strip_pitch + switch_active.width() + 400)
-    columns = len(grid[row])
-    centres = [snap((column - (columns - 1) / 2) * pitch) for column in range(-1, columns + 1)]
-    left_x = centres[0] - width // 2
-    right_x = centres[-1] + width // 2
-    gate_low, gate_high = finger.left, finger.right
-    middle = snap((gate_low + gate_high) / 2)
-
-    def unit_row(base, dummy):
-        for x in centres:
-            block.inst(unit, pya.Trans(pya.Trans.R90, x + width // 2, base))
-        block.rect("Metal1", left_x - 450, base - 30, right_x + 450, base + 280)
-        block.rails.append(("vdda", left_x, base - 30, right_x, base + 280, "Metal1"))
-        if dummy:
-            block.rect("GatPoly", left_x - 450, base + gate_low, right_x + 450, base + gate_high)
-            block.rect("Metal1", left_x - 450, base + length - 280, right_x + 450, base + length + 30)
+# Loads
+# Each load is two 12.7 um segments in series, outn's at +-1.35 um and outp's at +-4.05 um, so both
+# centroids lie on the centre line. They join under the row, the inner pair inside the outer one.
+print("drawing the loads")
+Yb = 67.1
+LOADS = [(-6.75, "vss", "vss"), (-4.05, "outer", "vss"), (-1.35, "inner", "outn"),
+         (1.35, "inner", "vss"), (4.05, "outer", "outp"), (6.75, "vss", "vss")]
+LOAD_LANES = {"inner": Yb - 1.1, "outer": Yb - 1.6, "outn": Yb + 14.4, "outp": Yb + 14.4}
+lane("outp", Yb + 14.4, 1.05)     # over as many vss stubs as outn
+load = pcell("rhigh", w=LOAD["w"], l=LOAD["l"], b=0)
+load_heads = sorted(boxes(load, "Metal1"), key=lambda box: box.bottom)
+for centre, bottom, upper in LOADS:
+    place(load, centre - 1.1, Yb)
+    for net, head, tie in ((bottom, load_heads[0], Yb - 2.3), (upper, load_heads[-1], Yb + 15.2)):
+        y = Yb + head.center().y / 1000
+        rect("Metal1", centre - 1.08, Yb + head.bottom / 1000, centre + 1.08, Yb + head.top / 1000, net)
+        if net == "vss":
+            rect("Metal1", centre - 0.3, y, centre + 0.3, tie, net)
         else:
-            # dummy columns, gates contacted outside
-            for x, outward in ((centres[0], -1), (centres[-1], 1)):
-                edge = x + outward * (width // 2)
-                block.rect("GatPoly", x - width // 2 - 180, base + gate_low, x + width // 2 + 180, base + gate_high)
-                block.rect("GatPoly", edge, base + gate_low, edge + outward * 450, base + gate_high)
-                block.rect("Metal1", x - outward * (width // 2), base + length - 280,
-                           edge + outward * 450, base + length - 90)
-            block.rect("GatPoly", centres[1] - width // 2 - 180, base + gate_low,
-                       centres[-2] + width // 2 + 180, base + gate_high)
-            gaps = [snap((a + b) / 2) for a, b in zip(centres[1:-2], centres[2:-1])]
-            for x in gaps:
-                block.cut("Cont", CONT, x, base + middle)
-            block.rect("Metal1", gaps[0] - PAD // 2, base + middle - PAD // 2, gaps[-1] + PAD // 2, base + middle + PAD // 2)
-            block.rails.append(("unit_gate", gaps[0] - PAD // 2, base + middle - PAD // 2,
-                                gaps[-1] + PAD // 2, base + middle + PAD // 2, "Metal1"))
-        for edge, outward in ((left_x, -1), (right_x, 1)):
-            contact = edge + outward * 300
-            block.cut("Cont", CONT, contact, base + middle)
-            block.rect("Metal1", contact - 130, base - 30, contact + 130, base + length - 90)
-
-    # tap and dummy row
-    tap_strip(block, "n", "vdda", 0)
-    dummy_base = 1080
-    unit_row(dummy_base, True)
-
-    # units
-    base = dummy_base + length + 600
-    unit_row(base, False)
-    block.rect("pSD", left_x - 300, dummy_base - 300, right_x + 300, base + length + 300)
-    block.wells.append([-300, base + length + 500])
-
-    # output bus and switch pairs
-    edge = base + length + 100
-    nets = {grid[row][column] for column in range(columns)}
-    # Sense runs next to the units, two empty lanes from the outputs, and empty lanes keep the
-    # outputs apart. The upper row swaps the outputs so that each lies nearer to sense once.
-    outputs = ["outn", None, None, "outp"] if row % 2 == 0 else ["outp", None, None, "outn"]
-    bus = ["sense" if "sense" in nets else None, None, None] + outputs
-    switch_base = edge + 300 + len(bus) * TRACK_PITCH + 400
-    offset = switch_strips[0].center().x + strip_pitch
-    pins, gate_pins = [], []
-    for column, net in enumerate(grid[row]):
-        x = centres[column + 1]
-        drain = base + length - 150
-        if net == "sense":
-            pins.append(("sense", x, drain, 160))
-            continue
-        block.rect("Metal1", x - 80, drain, x + 80, switch_base + switch_active.height() // 2)
-        # Alternate columns swap the two switches, so that neighbouring columns face each other
-        # with the same output. The halves are mirror images, so the outputs meet only at the centre.
-        switches = [("outp", f"trim{net[1:]}"), ("outn", f"trimb{net[1:]}")]
-        if min(column, columns - 1 - column) % 2:
-            switches.reverse()
-        for index, (output, gate) in enumerate(switches):
-            origin = x - offset + index * strip_pitch
-            block.inst(switch, pya.Trans(origin, switch_base))
-            if net == "dh":
-                gate = "vss" if output == "outp" else "vdda"
-            outer = origin + switch_strips[0 if index == 0 else 1].center().x
-            pins.append((output, outer, switch_base + switch_strips[0].bottom + 10, 160))
-            # gate contact
-            gx = origin + switch_finger.center().x
-            top_y = switch_base + switch_active.height()
-            block.rect("GatPoly", gx - 150, top_y + 180, gx + 150, top_y + 520)
-            block.rect("GatPoly", origin + switch_finger.left, top_y, origin + switch_finger.right, top_y + 180)
-            block.cut("Cont", CONT, gx, top_y + 370)
-            block.rect("Metal1", gx - 130, top_y + 240, gx + 130, top_y + 500)
-            gate_pins.append((gate, gx, top_y + 450, 200))
-    Channel(block, edge, 1, pins, bus)
-    top_y = switch_base + switch_active.height() + 500
-    gates = Channel(block, top_y, 1, gate_pins, [f"trim{bit}" for bit in range(TRIM_BITS)] +
-                    [f"trimb{bit}" for bit in range(TRIM_BITS)] + ["vss", "vdda"])
-    block.high = tap_strip(block, "p", "vss", top_y + gates.height + 400) + 100
-    block.low = -300
-    block.kind = "units"
-    return block
+            stub(net, centre, y, LOAD_LANES[net])
+for name, margin in (("pSD", 0.18), ("nSD", 0.18), ("EXTBlock", 0.2)):
+    rect(name, -7.85 - margin, Yb - 0.61, 7.85 + margin, Yb + 13.31)
+rect("SalBlock", -8.05, Yb, 8.05, Yb + 12.7)
+tap("p", "vss", -9.33, Yb - 2.6, 9.33, Yb - 2.12)
+tap("p", "vss", -9.33, Yb + 15.0, 9.33, Yb + 15.48)
+for x in (-9.33, 8.85):
+    tap("p", "vss", x, Yb - 2.12, x + 0.48, Yb + 15.0)
+to_edges("vss", Yb + 15.24, rail=9.33)
 
 
-def common_centroid(rows, columns):
-    """Each net's units in pairs mirrored through the array centre, the two odd ones at the centre."""
-    positions = [(r, c) for r in range(rows) for c in range(columns)]
-    pairs = []
-    for r, c in positions:
-        mate = (rows - 1 - r, columns - 1 - c)
-        if (r, c) < mate:
-            pairs.append(((r, c), mate))
-    centre = ((rows - 1) / 2, (columns - 1) / 2)
-    pairs.sort(key=lambda pair: ((pair[0][0] - centre[0]) ** 2 + (pair[0][1] - centre[1]) ** 2, pair[0]))
-    singles = sorted(net for net, count in UNIT_COUNTS.items() if count % 2)
-    if len(singles) % 2:
-        fail("an odd number of single units cannot be mirrored")
-    groups = [[singles[i], singles[i + 1]] for i in range(0, len(singles), 2)]
-    remaining = {net: count // 2 for net, count in UNIT_COUNTS.items() if count // 2}
-    share = dict(remaining)
-    grid = [[None] * columns for _ in range(rows)]
-    for first, second in pairs:
-        if groups:
-            a, b = groups.pop(0)
-        else:
-            a = max(remaining, key=lambda net: (remaining[net] / share[net], -share[net]))
-            b = a
-            remaining[a] -= 1
-            if remaining[a] == 0:
-                del remaining[a]
-        grid[first[0]][first[1]] = a
-        grid[second[0]][second[1]] = b
-    return grid
+# Input quad
+# The upper row is the lower one with its halves exchanged, so each input's devices lie on a
+# diagonal. Each row's drains take the two lanes nearest it, and every output lane runs the full
+# width, beside the tail lane for the same length. The well (tail) is tapped at both ends.
+print("drawing the input quad")
+Yq = 85.7
+QUAD_LOWER = [(-4.32, PAIR, "inp", ["tail", "outn", "tail", "outn", "tail"])]
+QUAD_UPPER = [(-4.32, PAIR, "inn", ["tail", "outp", "tail", "outp", "tail"])]
+QUAD_MIDDLE = {"outn": Yq + 6.85, "outp": Yq + 7.35, "tail": Yq + 7.85}
+QUAD_MIDDLE_UPPER = {"outn": Yq + 8.35, "outp": Yq + 8.85, "tail": Yq + 7.85}
+row("pmos", Yq, QUAD_LOWER, QUAD_MIDDLE, {"inp": Yq - 1.1, "inn": Yq - 1.1}, flip=True)
+row("pmos", Yq + 9.45, QUAD_UPPER, QUAD_MIDDLE_UPPER, {"inp": Yq + 17.3, "inn": Yq + 17.3})
+for net in ("outn", "outp"):
+    for lanes_of_row in (QUAD_MIDDLE, QUAD_MIDDLE_UPPER):
+        lane(net, lanes_of_row[net], -10.8, 10.8)
+for side in (-1, 1):
+    tap("n", "tail", side * 5.14 - 0.24, Yq, side * 5.14 + 0.24, Yq + 15.7)
+    via(1, side * 5.14, QUAD_MIDDLE["tail"], "tail")
+    lane("tail", QUAD_MIDDLE["tail"], side * 5.14)
+rect("NWell", -5.7, Yq - 0.35, 5.7, Yq + 16.05)
+tap("p", "vss", -7.18, Yq - 2.2, 7.18, Yq - 1.72)
+tap("p", "vss", -7.18, Yq + 17.9, 7.18, Yq + 18.38)
+for x in (-7.18, 6.7):
+    tap("p", "vss", x, Yq - 1.72, x + 0.48, Yq + 17.9)
+to_edges("vss", Yq + 18.14, rail=7.18)
+spine("inp", -7.9, [Yq - 1.1, Yq + 16.7])
+spine("inn", 7.9, [Yq - 1.1, Yq + 16.7])
+twist("inp", "inn", 7.9, 2.41, Yq + 16.7, Yq + 17.3, level=2)
+label("inp", -7.9, Yq - 1.1)
+label("inn", 7.9, Yq - 1.1)
+
+# Tie distances: the quad's well taps lie 0.58 um from its outer devices and its substrate ring
+# 2.38 um beside, 1.72 um below and 2.2 um above them. The load ring lies 1.0 um beside the dummy
+# segments, 2.12 um below and 2.3 um above the bodies. The unit well tap lies 0.82 um below the
+# units and the substrate tie 6.7 um above the switches; the amplifier pair is 5.5 um from the
+# unit well tap, the mirror within 2.5 um of a substrate tie.
 
 
-# Rows
-def trim_chain():
-    ends = [(None, None)] * TRIM_RESISTOR_SEGMENTS
-    ends[0] = ("sense", None)
-    ends[-1] = ("vss", None) if TRIM_RESISTOR_SEGMENTS % 2 == 0 else (None, "vss")
-    jumpers = [(i, "top" if i % 2 == 0 else "bottom") for i in range(TRIM_RESISTOR_SEGMENTS - 1)]
-    size = dict(w=TRIM_RESISTOR["w"], l=TRIM_RESISTOR["l"] / TRIM_RESISTOR_SEGMENTS)
-    return resistor_row("trim_resistor", size, ends, jumpers)
+# Preamplifier tail, 20 fingers centred on a vdda strip
+print("drawing the tail")
+Yt = 105.5
+mos("pmos", TAIL, -8.95, Yt, "vbp", ["vdda" if index % 2 == 0 else "tail" for index in range(21)],
+    {"tail": Yt - 0.6, "vdda": Yt - 1.1}, {"vbp": Yt + 6.1})
+to_edges("vdda", Yt - 1.1)
+tap("n", "vdda", -9.6, Yt + 6.8, 9.6, Yt + 7.28)
+to_edges("vdda", Yt + 7.04, rail=9.6)
+rect("NWell", -9.9, Yt - 0.35, 9.9, Yt + 7.6)
+for side in (-1, 1):
+    spine("tail", side * 5.8, [QUAD_MIDDLE["tail"], Yt - 0.6])
+spine("vbp", 25.2, [BETWEEN["vbp"], Yt + 6.1])
+label("vbp", 25.2, Yt + 6.1)
 
 
-def trim_n_row():
-    devices = [(OTA_TAIL, "vbn", ["vss", "ota"]), (OTA_PAIR, "vref", ["amp_out", "ota"]),
-               (OTA_PAIR, "sense", ["ota", "mir"])]
-    for bit in range(TRIM_BITS):
-        devices.append((INVERTER_N, f"trim{bit}", ["vss", f"trimb{bit}"]))
-    return mos_row("trim_n", "nmos", devices, tap="p")
+# Latch
+# Rows from the bottom: StrongARM inputs (gates below), set inverters, NAND latch and buffers in PMOS,
+# then every NMOS. Mirrored nets share a lane at one height, and their spines lie at equal distances
+# from the centre line: oa 1.6, xa 2.8, ob.g 3.4, hq 4.0, hqb.g 4.6, oab 5.2 and cmpb 5.8 um to the
+# left. clkb runs on the centre line and latch on two spines at +-0.6 um.
+print("drawing the latch")
+Yi = 115.0
+INPUT_GATES = channel(Yi - 0.9, -0.5, [["outn", "outp"], ["ob.g", "oa.g"], ["clkb"]])
+LATCH_LOW = channel(Yi + 2.6, 0.5, [["latch_tail"], ["xa", "xb"], ["oa", "ob"], ["vdda"], ["cmpb", "cmp"],
+                                    ["hq", "hqb"], ["oab", "obb"], ["clkb"]])
+LATCH_MIDDLE = channel(Yi + 8.9, 0.5, [["latch"], ["hqb.g", "hq.g"], ["oa", "ob"], ["oab", "obb"], ["hq", "hqb"]])
+LATCH_NMOS = channel(Yi + 11.4, 0.5, [["oa", "ob"], ["oab", "obb"], ["hq", "hqb"], ["vss"], ["clkb"], ["xa", "xb"],
+                                      ["cmpb", "cmp"], ["n2", "n1"]])
+LATCH_HIGH = channel(Yi + 17.4, 0.5, [["latch"], ["clkb"], ["ob.g", "oa.g"], ["oa", "ob"], ["oab", "obb"],
+                                      ["hqb.g", "hq.g"], ["hq", "hqb"]])
+row("pmos", Yi, [(-4.33, CROSS_P, "ob.g", ["oa", "xa"]),
+                 (-2.92, LATCH_PAIR, "outn", ["latch_tail", "xa", "latch_tail"])],
+    LATCH_LOW, INPUT_GATES, flip=True, centre=[(-0.66, LATCH_TAIL, "clkb", ["vdda", "latch_tail", "vdda"])])
+row("pmos", Yi + 6.8, [(-6.3, GATE_1U, "hq", ["vdda", "cmpb"]), (-4.89, GATE_1U, "hqb.g", ["hq", "vdda"]),
+                       (-3.48, GATE_1U, "oab", ["vdda", "hq"]), (-2.07, GATE_1U, "oa", ["oab", "vdda"])],
+    LATCH_LOW, LATCH_MIDDLE, centre=[(-0.66, CLOCK_P, "latch", ["vdda", "clkb", "vdda"])])
+row("nmos", Yi + 15.5, [(-10.53, GATE_HALF, "hq", ["vss", "cmpb"]), (-9.12, GATE_1U, "hqb.g", ["vss", "n2"]),
+                        (-7.71, GATE_1U, "oab", ["n2", "hq"]), (-6.3, GATE_HALF, "oa", ["oab", "vss"]),
+                        (-4.89, GATE_HALF, "clkb", ["oa", "vss"]), (-3.48, GATE_1U, "ob.g", ["vss", "oa"]),
+                        (-2.07, GATE_HALF, "clkb", ["xa", "vss"])],
+    LATCH_NMOS, LATCH_HIGH, centre=[(-0.66, CLOCK_N, "latch", ["vss", "clkb", "vss"])])
+rect("NWell", -7.7, Yi - 0.4, 7.7, Yi + 8.2)
+rect("pSD", -4.51, Yi - 0.3, 4.51, Yi + 2.3)
+rect("pSD", -6.48, Yi + 6.5, 6.48, Yi + 8.1)
+for side in (-1, 1):
+    tap("n", "vdda", side * 7.14 - 0.24, Yi, side * 7.14 + 0.24, Yi + 7.8)
+    via(1, side * 7.14, LATCH_LOW["vdda"], "vdda")
+    lane("vdda", LATCH_LOW["vdda"], side * 7.14)
+to_edges("vdda", LATCH_LOW["vdda"])
+to_edges("vss", LATCH_NMOS["vss"])
+tap("p", "vss", -11.0, Yi + 21.1, 11.0, Yi + 21.58)
+to_edges("vss", Yi + 21.34, rail=11.0)
+
+# spines of the left half and their mirror images, and the links of the cross-coupled nets
+LINKS = [Yi + 22.1, Yi + 22.8, Yi + 23.5, Yi + 24.2]
+Yc = Yi + 25.4
+for side, name in ((-1, lambda net: net), (1, lambda net: SWAP.get(net, net))):
+    spine(name("xa"), side * 2.8, [LATCH_LOW["xa"], LATCH_NMOS["xa"]], ends=[Yc + 5.9])
+    spine(name("oa"), side * 1.6, [grid["oa"] for grid in (LATCH_LOW, LATCH_MIDDLE, LATCH_NMOS, LATCH_HIGH)],
+          ends=[LINKS[0]])
+    spine(name("ob.g"), side * 3.4, [INPUT_GATES["ob.g"], LATCH_HIGH["ob.g"]], ends=[LINKS[1]])
+    spine(name("hq"), side * 4.0, [grid["hq"] for grid in (LATCH_LOW, LATCH_MIDDLE, LATCH_NMOS, LATCH_HIGH)],
+          ends=[LINKS[2]])
+    spine(name("hqb.g"), side * 4.6, [LATCH_MIDDLE["hqb.g"], LATCH_HIGH["hqb.g"]], ends=[LINKS[3]])
+    spine(name("oab"), side * 5.2, [grid["oab"] for grid in (LATCH_LOW, LATCH_MIDDLE, LATCH_NMOS, LATCH_HIGH)])
+    spine(name("cmpb"), side * 5.8, [LATCH_LOW["cmpb"], LATCH_NMOS["cmpb"]])
+    label(name("cmpb"), side * 5.8, LATCH_NMOS["cmpb"])
+    spine("latch", side * 0.6, [LATCH_MIDDLE["latch"], LATCH_HIGH["latch"]])
+spine("clkb", 0, [INPUT_GATES["clkb"], LATCH_LOW["clkb"], LATCH_NMOS["clkb"], LATCH_HIGH["clkb"]])
+label("latch", -0.6, LATCH_HIGH["latch"])
+twist("oa", "ob", 1.6, 3.4, LINKS[0], LINKS[1])
+twist("hq", "hqb", 4.0, 4.6, LINKS[2], LINKS[3])
+for net, x in (("outn", -10.8), ("outp", 10.8)):
+    spine(net, x, [OUTPUT_LANES[net], LOAD_LANES[net], QUAD_MIDDLE[net], QUAD_MIDDLE_UPPER[net], INPUT_GATES[net]])
+    label(net, x, QUAD_MIDDLE[net])
+
+# Integration capacitors: top plates up to xa and xb, bottom plates out to the vss edge spines in Metal5
+for side, net in ((-1, "xa"), (1, "xb")):
+    place(pcell("cmim", **LATCH_CAP), side * 2.8 - 2.0, Yc)
+    rect("TopMetal1", side * 2.8 - 0.82, Yc + 3.0, side * 2.8 + 0.82, Yc + 6.6)
+    cut("TopVia1", side * 2.8, Yc + 5.9, 0.42)
+    rect("Metal5", side * 2.8 - 0.5, Yc + 5.4, side * 2.8 + 0.5, Yc + 6.4)
+    rect("Metal5", side * 4.6, Yc + 1.5, side * EDGE["vss"], Yc + 2.5)
+    for x, y, owner in ((side * 2.8, Yc + 5.9, net), (side * EDGE["vss"], Yc + 2.0, "vss")):
+        via(4, x, y, owner)
+        via(3, x, y, owner)
 
 
-def trim_p_row():
-    devices = [(COMPENSATION, "unit_gate", ["vdda"] * (COMPENSATION["ng"] + 1)),
-               (OTA_MIRROR, "mir", ["mir", "vdda"]), (OTA_MIRROR, "mir", ["vdda", "amp_out"])]
-    for bit in range(TRIM_BITS):
-        devices.append((INVERTER_P, f"trim{bit}", ["vdda", f"trimb{bit}"]))
-    return mos_row("trim_p", "pmos", devices, tap="n", well="vdda")
+# Supply spines, lanes at least 0.5 um long for the Metal2 area rule, and a check that no two nets
+# touch or come closer than the spacing rule on the routing layers
+for net, ys in edges.items():
+    for side in (-1, 1):
+        spine(net, side * EDGE[net], sorted(ys), ends=[Yc + 2.0])
+    label(net, -EDGE[net], Yi + 20.0)
+for (net, y), xs in lanes.items():
+    low, high = min(xs) - 0.145, max(xs) + 0.145
+    if high - low < 0.5:
+        low, high = (low + high) / 2 - 0.25, (low + high) / 2 + 0.25
+    rect("Metal2", low, y - 0.145, high, y + 0.145, net)
 
-
-def load_row():
-    a = series("outn", "vss", LOAD_SEGMENTS, "load_n")
-    b = series("outp", "vss", LOAD_SEGMENTS, "load_p")
-    order = []
-    for index in range(LOAD_SEGMENTS):
-        order += [a[index], b[index]] if index % 2 == 0 else [b[index], a[index]]
-    dummy = [("vss", "vss")] * LOAD_DUMMIES
-    size = dict(w=PREAMP_LOAD["w"], l=PREAMP_LOAD["l"] / LOAD_SEGMENTS)
-    return resistor_row("loads", size, dummy + order + dummy, order=["outn", "vss", "outp"])
-
-
-def quad_rows():
-    pair = PREAMP_PAIR
-
-    def strips(drain):
-        return [("pre_tail" if i % 2 == 0 else drain) for i in range(pair["ng"] + 1)]
-
-    # The lower row has each output on the far side from its spine, so they cross over at the centre.
-    # An empty lane keeps the outputs off the tail track.
-    order = ["pre_tail", None, "outn"]
-    lower = mos_row("quad_lower", "pmos", [(pair, "inn", strips("outp")), (pair, "inp", strips("outn"))],
-                    flip=True, order=order)
-    upper = mos_row("quad_upper", "pmos", [(pair, "inp", strips("outn")), (pair, "inn", strips("outp"))],
-                    tap="n", well="pre_tail", order=order)
-    return lower, upper
-
-
-def tail_row():
-    strips = [("vdda" if i % 2 == 0 else "pre_tail") for i in range(PREAMP_TAIL["ng"] + 1)]
-    return mos_row("preamp_tail", "pmos", [(PREAMP_TAIL, "vbp", strips)], tap="n", well="vdda")
-
-
-def latch_rows():
-    pair = [("latch_tail" if i % 2 == 0 else "xa") for i in range(LATCH_PAIR["ng"] + 1)]
-    pair_b = [("latch_tail" if i % 2 == 0 else "xb") for i in range(LATCH_PAIR["ng"] + 1)]
-    tail = [("vdda" if i % 2 == 0 else "latch_tail") for i in range(LATCH_TAIL["ng"] + 1)]
-    clock_p = [("vdda" if i % 2 == 0 else "clkb") for i in range(LATCH_CLOCK_P["ng"] + 1)]
-    clock_n = [("vss" if i % 2 == 0 else "clkb") for i in range(LATCH_CLOCK_N["ng"] + 1)]
-
-    # Each row reads the same from either end once its nets are mirrored.
-    inputs = mos_row("latch_inputs", "pmos", [
-        (LATCH_CROSS_P, "ob.g", ["oa", "xa"]), (LATCH_PAIR, "outn", pair), (LATCH_TAIL, "clkb", tail),
-        (LATCH_PAIR, "outp", pair_b), (LATCH_CROSS_P, "oa.g", ["xb", "ob"])], flip=True,
-        order=["latch_tail", "xa", "oa", "vdda"], gate_order=["clkb", "outn", "ob.g"])
-    # The NAND latch that oa sets lies on the left, so cmpb is drawn on the left and cmp on the right.
-    logic_p = mos_row("latch_logic_p", "pmos", [
-        (BUFFER_P, "hq", ["vdda", "cmpb"]), (NAND_P, "hqb.g", ["hq", "vdda"]), (NAND_P, "oab", ["vdda", "hq"]),
-        (SET_P, "oa", ["oab", "vdda"]),
-        (LATCH_CLOCK_P, "latch", clock_p),
-        (SET_P, "ob", ["vdda", "obb"]),
-        (NAND_P, "obb", ["hqb", "vdda"]), (NAND_P, "hq.g", ["vdda", "hqb"]), (BUFFER_P, "hqb", ["cmp", "vdda"])],
-        tap="n", well="vdda", order=["vdda", "clkb", "oab", "hq", "cmpb"], gate_order=["latch", "oa", "oab", "hqb.g", "hq"])
-    logic_n = mos_row("latch_n", "nmos", [
-        (BUFFER_N, "hq", ["vss", "cmpb"]), (NAND_N, "hqb.g", ["vss", "n2"]), (NAND_N, "oab", ["n2", "hq"]),
-        (SET_N, "oa", ["oab", "vss"]),
-        (LATCH_RESET, "clkb", ["oa", "vss"]), (LATCH_CROSS_N, "ob.g", ["vss", "oa"]),
-        (LATCH_RESET, "clkb", ["xa", "vss"]),
-        (LATCH_CLOCK_N, "latch", clock_n),
-        (LATCH_RESET, "clkb", ["vss", "xb"]), (LATCH_CROSS_N, "oa.g", ["ob", "vss"]),
-        (LATCH_RESET, "clkb", ["vss", "ob"]),
-        (SET_N, "ob", ["vss", "obb"]),
-        (NAND_N, "obb", ["hqb", "n1"]), (NAND_N, "hq.g", ["n1", "vss"]), (BUFFER_N, "hqb", ["cmp", "vss"])],
-        tap="p", order=["vss", "clkb", "xa", "oa", "oab", "hq", "cmpb"],
-        gate_order=["latch", "clkb", "ob.g", "oa", "oab", "hqb.g", "hq"])
-    return inputs, logic_p, logic_n
-
-
-def cap_block():
-    """The two integration capacitors side by side, each plate brought down to a Metal2 rail."""
-    block = Block("latch_caps")
-    cell = pcell("cmim", w=LATCH_CAP["w"], l=LATCH_CAP["l"])
-    mim = boxes(cell, "MIM")[0]
-    plate = boxes(cell, "Metal5")[0]
-    top_plate = boxes(cell, "TopMetal1")[0]
-    spacing = 800 - 2 * plate.left
-    for net, origin in (("xa", -spacing // 2 - mim.width()), ("xb", spacing // 2)):
-        block.inst(cell, pya.Trans(origin, 0))
-        centre = origin + mim.width() // 2
-
-        # Bottom plate vias go down the outer margin, leaving the inner side to the spines.
-        x = origin + plate.left // 2 if net == "xa" else origin + mim.width() + (plate.right - mim.width()) // 2
-        heights = [snap(mim.height() * (2 * index + 1) / 8) for index in range(4)]
-        for y in heights:
-            via_stack(block, x, y, "vss", ("Via4", "Metal4", "Via3", "Metal3", "Via2"))
-        block.rect("Metal2", x - PAD // 2, plate.bottom // 2, x + PAD // 2, heights[-1] + 250)
-
-        # top plate over a Metal5 island
-        y = mim.top + 1400
-        block.rect("TopMetal1", centre - 820, top_plate.top - 800, centre + 820, y + 900)
-        block.cut("TopVia1", 420, centre, y)
-        block.rect("Metal5", centre - 500, y - 500, centre + 500, y + 500)
-        via_stack(block, centre, y, net, ("Via4", "Metal4", "Via3", "Metal3", "Via2"))
-        block.rect("Metal2", origin + plate.left, y - PAD // 2, origin + plate.right, y + PAD // 2)
-        block.rails.append((net, origin + plate.left, y - PAD // 2, origin + plate.right, y + PAD // 2, "Metal2"))
-    y = plate.bottom // 2
-    ends = (-spacing // 2 - mim.width() + plate.left, spacing // 2 + plate.right)
-    block.rect("Metal2", ends[0], y - PAD // 2, ends[1], y + PAD // 2)
-    block.rails.append(("vss", ends[0], y - PAD // 2, ends[1], y + PAD // 2, "Metal2"))
-    block.low = plate.bottom - 300
-    block.high = mim.top + 1400 + 900
-    block.kind = "caps"
-    return block
-
-
-def via_stack(block, x, y, net, layers):
-    # pads tall enough for the area rules
-    for name in layers:
-        if name.startswith("Via"):
-            block.cut(name, VIA, x, y)
-        else:
-            block.rect(name, x - PAD // 2, y - 250, x + PAD // 2, y + 250)
-            if name == "Metal3":
-                block.obstacles.append((net, x - PAD // 2, y - 250, x + PAD // 2, y + 250))
-
-
-print("building rows")
-quad_lower, quad_upper = quad_rows()
-latch_inputs, latch_logic_p, latch_n = latch_rows()
-
-# Floorplan in tiers, bottom to top
-# A block that shares its tier with another is joined to the full-width blocks by its own spines,
-# which stay over it, so that no track crosses into its neighbour.
-total = sum(UNIT_COUNTS.values())
-if UNIT_ROWS != 2 or total % 2:
-    fail("the unit array is built as two mirrored rows of an even count")
-grid = common_centroid(UNIT_ROWS, total // UNIT_ROWS)
-for line in reversed(grid):
-    print("  units " + " ".join(f"{net:>5s}" for net in line))
-tiers = [
-    [[(trim_chain(), 0)], [(trim_n_row(), 0), (trim_p_row(), ROW_GAP)]],
-    [[(unit_half(0, grid, False), 0), (unit_half(1, grid, True), ROW_GAP)]],
-    [[(load_row(), 0)]],
-    [[(quad_lower, 0), (quad_upper, 0)]],
-    [[(tail_row(), 0)]],
-    [[(latch_inputs, 0), (latch_logic_p, 0), (latch_n, ROW_GAP)]],
-    [[(cap_block(), 0)]],
-]
-# the latch's Metal4 links run in a wider gap above it, clear of every track
-gaps = [LINK_GAP if any(block is latch_n for column in tier for block, gap in column) else WELL_GAP
-        for tier in tiers]
-blocks = [block for tier in tiers for column in tier for block, gap in column]
-for block in blocks:
-    draw_taps(block)
-    for low, high in block.wells:
-        block.rect("NWell", block.left - 300, low, block.right + 300, high)
-
-y = 0
-for number, (tier, tier_gap) in enumerate(zip(tiers, gaps)):
-    widths = [max(block.right - block.left for block, gap in column) for column in tier]
-    x = -(sum(widths) + COLUMN_GAP * (len(tier) - 1)) // 2
-    top_y = y
-    for index, (column, width) in enumerate(zip(tier, widths)):
-        bottom = y
-        for block, gap in column:
-            block.place(bottom + gap, x + width // 2)
-            block.trunk = len(tier) == 1
-            block.column = (number, index)
-            bottom += gap + block.high - block.low
-            print(f"  {block.name:14s} {(block.right - block.left) / 1000:6.2f} um wide, top at {bottom / 1000:7.2f} um")
-        top_y = max(top_y, bottom)
-        x += width + COLUMN_GAP
-    if tier_gap == LINK_GAP:
-        link_band = (top_y, top_y + tier_gap)
-    y = top_y + tier_gap
-
-# Spines
-# A trunk block's tracks and rails may run out to any spine over the core, because no other
-# block shares their height.
-core = (min(block.span()[0] for block in blocks), max(block.span()[1] for block in blocks))
-anchors = {}
-for block in blocks:
-    low_x, high_x = core if block.trunk else block.span()
-    for channel in block.channels:
-        for net, track in channel.tracks.items():
-            anchors.setdefault(net, []).append(dict(
-                kind="track", y=block.gy(track[0]), owner=channel, block=block,
-                x=(track[1] + track[2]) // 2 + block.dx, low=low_x + 300, high=high_x - 300))
-    for net, x1, y1, x2, y2, rail_layer in block.rails:
-        box = block.gbox(x1, y1, x2, y2)
-        reach = (box.left + 300, box.right - 300)
-        anchors.setdefault(net, []).append(dict(
-            kind=rail_layer, y=box.center().y, owner=box, block=block, x=box.center().x, reach=reach,
-            low=low_x + 300 if block.trunk else reach[0], high=high_x - 300 if block.trunk else reach[1]))
-obstacles = [(net, block.gbox(x1, y1, x2, y2)) for block in blocks for net, x1, y1, x2, y2 in block.obstacles]
-
-
-def room(span):
-    return max(point["low"] for point in span), min(point["high"] for point in span)
-
-
-# one for the full-width blocks, one per side column
-plans = []
-for net, points in anchors.items():
-    trunk = [point for point in points if point["block"].trunk]
-    groups = {}
-    for point in points:
-        if not point["block"].trunk:
-            groups.setdefault(point["block"].column, []).append(point)
-    if not trunk and len(groups) > 1:
-        fail(f"{net} joins side columns only")
-    spans = []
-    if trunk and (len(trunk) > 1 or not groups):
-        spans.append(trunk)
-    for group in groups.values():
-        if trunk:
-            # nearest full-width anchor with room
-            low, high = room(group)
-            nearest = min(trunk, key=lambda point: (min(high, point["high"]) - max(low, point["low"]) < 2000,
-                                                    min(abs(point["y"] - other["y"]) for other in group)))
-            group = group + [nearest]
-        spans.append(group)
-    labelled = net in PORTS or net in PROBES
-    for index, span in enumerate(spans):
-        # A gate side gets a spine even with one anchor, for its link.
-        if len(span) > 1 or labelled or net.endswith(".g"):
-            plans.append(dict(net=net, points=span, labelled=labelled and index == 0,
-                              trunk=index == 0 and all(point["block"].trunk for point in span)))
-spines = []
-
-
-def extent(plan):
-    low = snap(min(point["y"] for point in plan["points"]))
-    high = snap(max(point["y"] for point in plan["points"]))
-    return low, max(high, low + 1500) if len(plan["points"]) == 1 else high
-
-
-def free(net, x, low, high):
-    # The outputs keep an empty place on either side, so that no neighbour couples into one only.
-    line = pya.Box(x - SPINE // 2, low - PAD // 2, x + SPINE // 2, high + PAD // 2).enlarged(300, 300)
-    return (all(owner == net or abs(x - other) >= SPINE_PITCH * (2 if PROBES.count(net) + PROBES.count(owner) else 1)
-                or high + 500 < other_low or low - 500 > other_high
-                for owner, other, other_low, other_high in spines)
-            and all(owner == net or not line.overlaps(box) for owner, box in obstacles))
-
-
-def fits(plan, x):
-    low, high = extent(plan)
-    x_min, x_max = room(plan["points"])
-    return x_min <= x <= x_max and free(plan["net"], x, low, high)
-
-
-def draw_spine(plan, x, labelled):
-    net, points = plan["net"], plan["points"]
-    low, high = extent(plan)
-    spines.append((net, x, low, high))
-
-    # The output spines run in Metal4 at the minimum width, further from the rows, with Metal3
-    # and Metal4 pads at each anchor.
-    raised = net in PROBES
-    spine_layer, width = ("Metal4", OUTPUT_TRACK) if raised else ("Metal3", SPINE)
-    top.shapes(layer[spine_layer]).insert(pya.Box(x - width // 2, low - PAD // 2, x + width // 2, high + PAD // 2))
-    for point in points:
-        y = snap(point["y"])
-        top.shapes(layer["Via2"]).insert(pya.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
-        if raised:
-            top.shapes(layer["Via3"]).insert(pya.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
-            for name in ("Metal3", "Metal4"):
-                top.shapes(layer[name]).insert(pya.Box(x - SPINE // 2, y - 250, x + SPINE // 2, y + 250))
-        if point["kind"] == "track":
-            top.shapes(layer["Metal2"]).insert(pya.Box(x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2))
-            point["owner"].extend(net, x - point["block"].dx)
-            continue
-
-        # A rail that ends short of the spine is reached by Metal2 from its last contact.
-        contact = min(max(x, point["reach"][0]), point["reach"][1])
-        half = 250 if point["kind"] == "Metal1" else PAD // 2
-        top.shapes(layer["Metal2"]).insert(pya.Box(min(x, contact) - PAD // 2, y - half, max(x, contact) + PAD // 2, y + half))
-        if point["kind"] == "Metal1":
-            top.shapes(layer["Via1"]).insert(pya.Box(contact - VIA // 2, y - VIA // 2, contact + VIA // 2, y + VIA // 2))
-    if labelled:
-        label = "Metal3.pin" if net in PORTS else "Metal3.text"
-        if net in PORTS:
-            top.shapes(layer[label]).insert(pya.Box(x - SPINE // 2, high - 300, x + SPINE // 2, high + PAD // 2))
-        top.shapes(layer[label]).insert(pya.Text(net, pya.Trans(x, high)))
-
-
-def search(start, test):
-    for step in range(60):
-        distance = start + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
-        if distance >= 0 and test(distance):
-            return distance
-    return None
-
-
-# Mirrored nets are placed first, nearest the centre line first. A pair takes one distance on either
-# side, and a net that is its own image takes the centre line or two spines at one distance.
-trunks = {plan["net"]: plan for plan in plans if plan["trunk"]}
-placed = set()
-for distance, group in sorted([(d, pair) for pair, d in PAIRS.items()] + [(d, (net,)) for net, d in CENTRED.items()]):
-    group = [trunks[net] for net in group if net in trunks]
-    if not group:
-        continue
-    if len(group) == 2:
-        left, right = group
-        found = search(distance, lambda d: d > 0 and fits(left, -d) and fits(right, d))
-        if found is None:
-            fail(f"no mirrored places for {left['net']} and {right['net']}")
-        draw_spine(left, -found, left["labelled"])
-        draw_spine(right, found, right["labelled"])
-    else:
-        plan = group[0]
-        found = search(distance, lambda d: fits(plan, -d) and fits(plan, d))
-        if found is None:
-            fail(f"no mirrored place for {plan['net']}")
-        draw_spine(plan, -found, plan["labelled"])
-        if found:
-            draw_spine(plan, found, False)
-    placed.update(id(plan) for plan in group)
-
-# then the rest, least room first
-rest = [plan for plan in plans if id(plan) not in placed]
-rest.sort(key=lambda plan: room(plan["points"])[1] - room(plan["points"])[0])
-for plan in rest:
-    x_min, x_max = room(plan["points"])
-    preferred = sum(point["x"] for point in plan["points"]) // len(plan["points"])
-    preferred = round(min(max(preferred, x_min), x_max) / SPINE_PITCH) * SPINE_PITCH
-    for step in range(400):
-        x = preferred + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
-        if fits(plan, x):
-            break
-    else:
-        low, high = extent(plan)
-        fail(f"no room for a {plan['net']} spine between {x_min} and {x_max}, {low} to {high}: "
-             f"{[(n, x) for n, x, l, h in spines if not (high + 500 < l or low - 500 > h)]}")
-    draw_spine(plan, x, plan["labelled"])
-
-# Metal4 links
-# Each gate side is joined to its net in the gap above the latch. The oa and ob links lie in the
-# middle, each between two other links, and the hqb and hq links outside them, each between a link
-# and a vss shield. All their spines rise to the top link, so that mirrored links cross mirrored
-# spines.
-middle = snap(sum(link_band) / 2)
-heights = {"hqb": middle - 900, "oa": middle - 300, "ob": middle + 300, "hq": middle + 900}
-summit = max(heights.values())
-for index, (owner, x, low, high) in enumerate(spines):
-    if owner.removesuffix(".g") in heights:
-        if not all(abs(x - other) >= SPINE_PITCH or other_high + 500 < high or other_low - 500 > summit
-                   for net, other, other_low, other_high in spines if net != owner):
-            fail(f"the {owner} spine at {x} meets another on its way up to the links")
-        top.shapes(layer["Metal3"]).insert(pya.Box(x - SPINE // 2, high, x + SPINE // 2, summit + PAD // 2))
-        spines[index] = (owner, x, low, summit)
-crossings = {}
-for net, y in heights.items():
-    ends = sorted(x for owner, x, low, high in spines if owner in (net, net + ".g"))
-    if len(ends) != 2:
-        fail(f"{net} has {len(ends)} spines to link")
-    for x in ends:
-        top.shapes(layer["Via3"]).insert(pya.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
-    top.shapes(layer["Metal4"]).insert(pya.Box(ends[0] - PAD // 2, y - SPINE // 2, ends[1] + PAD // 2, y + SPINE // 2))
-    crossings[net] = {(x, owner) for owner, x, low, high in spines
-                      if ends[0] - SPINE_PITCH <= x <= ends[1] + SPINE_PITCH and low - PAD // 2 <= y <= high + PAD // 2}
-for net in ("ob", "hq"):
-    if crossings[net] != {(-x, MIRROR.get(owner, owner)) for x, owner in crossings[MIRROR[net]]}:
-        fail(f"the {net} link crosses other spines than its mirror image")
-
-# The shields hide the outer links from the tap below and the capacitors above, which differ.
-shields = (middle - 1500, middle + 1500)
-ties = sorted(x for owner, x, low, high in spines if owner == "vss" and low <= shields[0] and high >= shields[1])
-if len(ties) < 2:
-    fail("no vss spines pass the links for their shields")
-for y in shields:
-    top.shapes(layer["Metal4"]).insert(pya.Box(ties[0] - PAD // 2, y - SPINE // 2, ties[-1] + PAD // 2, y + SPINE // 2))
-    for x in ties:
-        top.shapes(layer["Via3"]).insert(pya.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
-
-missing = [net for net in PORTS if net not in anchors]
-if missing:
-    fail(f"ports with nothing drawn: {missing}")
-
-for block in blocks:
-    for channel in block.channels:
-        channel.draw()
-    block.emit()
-
-# Close the Metal2 notches that the via pads leave along the narrow output tracks.
-closed = pya.Region(top.shapes(layer["Metal2"])).merged().sized(104).sized(-104)
-top.shapes(layer["Metal2"]).clear()
-top.shapes(layer["Metal2"]).insert(closed)
+print("checking routing")
+problems = []
+for name, spacing in SPACING.items():
+    nets = {}
+    for net, box in owned[name]:
+        nets.setdefault(net, pya.Region()).insert(box)
+    for net, region in nets.items():
+        halo = region.merged().sized(nm(spacing) - 1)
+        others = [other for other, shapes in nets.items() if other != net and halo.interacting(shapes).count()]
+        if others:
+            box = halo.interacting(nets[others[0]]).bbox()
+            problems.append(f"{name}: {net} meets {others} near ({box.left / 1000:.2f}, {box.bottom / 1000:.2f})")
+if problems:
+    fail("\n  ".join([f"{len(problems)} routing clashes"] + problems[:30]))
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
-box = top.dbbox()
+box = core.dbbox()
 print(f"wrote {OUTPUT}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")

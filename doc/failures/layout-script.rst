@@ -21,3 +21,7 @@ the script.
 - ``signoff extract`` on a copy of a configuration writes to
   ``build/signoff/NAME.extract.*`` with the ``name`` inside the file, so a
   scratch copy must carry a name of its own.
+
+The script was later written again with fixed coordinates
+(``doc/failures/layout-fixed-coordinates.rst``). Its error exit and the
+deletion of a stale GDS carry over, and the spine search named above is gone.

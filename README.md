@@ -25,7 +25,7 @@ preamplifier load takes the production offset trim.
                               reference switches ──► capdac ─top─►│ comparator  │
                                                      (1024 x 2.17 fF) ref─►│ preamp      │
  vref ──► decap (10 pF+)                                    │ + trimdac   │◄─ trim[4:0]
- bias (constant gm, start-up) ──vbp, vbn────────────────────►│ + latch     │
+ bias (constant gm, start-up) ──vbp─────────────────────────►│ + latch     │
  vcm (2/5 vdda, 50 pF MIM)  ──► top plate and reference side   └─────────────┘
                                                               drawn core
 ```
