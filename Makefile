@@ -74,8 +74,12 @@ logic-test: $(LOGIC_DIR)/sar_logic.v
 .PHONY: layout layout-picture
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# Each run gets its own TMPDIR: the kit's PCell library writes and deletes its preprocessed modules
+# under fixed names in the temporary folder, so two layout builds at once (the planted layout
+# faults) deleted each other's files.
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/comparator.py
+	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KLAYOUT_KIT) TMPDIR=$$tmp klayout -zz -r layout/comparator.py; \
+	    status=$$?; rm -rf $$tmp; exit $$status
 
 layout-picture: layout
 	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/plot.py build/layout/comparator.gds doc/comparator-layout.png

@@ -305,18 +305,21 @@ to_edges("vdda", ABOVE_P["vdda"])
 # multiples of 1.8 um. Each group takes both columns at one distance from the centre line, so the
 # centroids of every bit (bit 0 with the extra unit h) and of the reference units lie on it, and
 # dummies close both ends. Every unit is drawn alike, with no metal over its gate but the unit_gate
-# rail, which crosses every gate at the same place. The output lanes lie between vss shields and
-# change places at the centre line, so that outp and outn see the same neighbours.
+# rail, which crosses every gate at the same place. The output lanes change places at the centre
+# line, so that outp and outn see the same neighbours. They run 1.8 um apart with no shield: at
+# 0.5 um between vss shields they put 30 fF between outp and outn and 26 fF on vss, which slowed
+# the preamp's settling at ss_cold past its row.
 print("drawing the unit array")
 Yu = 47.0
 Ys = Yu + 9.0
+LOW, HIGH = Yu + 6.55, Yu + 8.35
 ORDER = "04r3424r34143r4243r4"     # groups at x = +-(0.9 + 1.8 k), k = 0 to 19; 0 is bit 0 left, h right
 for group, count in (("4", 8), ("3", 4), ("2", 2), ("1", 1), ("r", 4), ("0", 1)):
     if ORDER.count(group) != count:
         fail(f"unit order has {ORDER.count(group)} pairs of group {group}, not {count}")
 UNIT_LANES = channel(Ys + 1.4, 0.5, [[name] for bit in (4, 3, 2, 1, 0) for name in (f"trim{bit}", f"trimb{bit}")]
                      + [["vdda"]])
-OUTPUT_LANES = {"outn": Yu + 6.9, "outp": Yu + 6.9}     # the low lane on the side of each output's spine
+OUTPUT_LANES = {"outn": LOW, "outp": LOW}     # the low lane on the side of each output's spine
 unit, switches = pcell("pmos", **UNIT), pcell("nmos", **SWITCHES)
 tap("n", "vdda", -37.3, Yu - 1.3, 37.3, Yu - 0.82)
 rect("Metal1", -39.75, Yu - 1.24, 39.75, Yu + 0.3, "vdda")
@@ -324,8 +327,6 @@ for side in (-1, 1):
     via(1, side * 39.55, Yu - 0.5, "vdda")
 to_edges("vdda", Yu - 0.5)
 rect("NWell", -37.6, Yu - 1.6, 37.6, Yu + 6.0)
-for y in (Yu + 6.4, Yu + 7.9):
-    to_edges("vss", y)
 
 for side in (-1, 1):
     for distance in range(21):
@@ -351,8 +352,8 @@ for side in (-1, 1):
         # switch pair on the drain: the outp side towards the centre line
         rect("Metal1", x0 - 0.08, Yu + 5.45, x0 + 0.08, Ys + 0.2, f"d{side}_{distance}")
         place(switches, x0 - 0.72, Ys)
-        stub("outp", x0 - side * 0.57, Ys + 0.15, Yu + (6.9 if side > 0 else 7.4))
-        stub("outn", x0 + side * 0.57, Ys + 0.15, Yu + (6.9 if side < 0 else 7.4))
+        stub("outp", x0 - side * 0.57, Ys + 0.15, LOW if side > 0 else HIGH)
+        stub("outn", x0 + side * 0.57, Ys + 0.15, LOW if side < 0 else HIGH)
         gates = ("vss", "vdda") if group == "h" else (f"trim{group}", f"trimb{group}")
         for finger, net in zip((x0 - side * 0.285, x0 + side * 0.285), gates):
             rect("GatPoly", finger - 0.065, Ys + 0.3, finger + 0.065, Ys + 0.48)
@@ -364,9 +365,9 @@ for side in (-1, 1):
             else:
                 stub(net, finger, Ys + 0.64, UNIT_LANES[net])
 
-twist("outn", "outp", 1.8, 1.8, Yu + 6.9, Yu + 7.4, level=2)
-lane("outn", Yu + 7.4, 37.47)
-lane("outp", Yu + 7.4, -37.47)
+twist("outn", "outp", 1.8, 1.8, LOW, HIGH, level=2)
+lane("outn", HIGH, 37.47)
+lane("outp", HIGH, -37.47)
 tap("p", "vss", -37.3, Ys + 7.0, 37.3, Ys + 7.48)
 to_edges("vss", Ys + 7.24, rail=37.3)
 to_edges("vdda", UNIT_LANES["vdda"])

@@ -26,10 +26,9 @@ TRIM_PORTS = ["trim0", "trim1", "trim2", "trim3", "trim4"]
 # groups of the unit array whose centroid must sit on the array's, with their unit counts
 TRIM_GROUPS = {"bit0_extra": 2, "bit1": 2, "bit2": 4, "bit3": 8, "bit4": 16, "reference": 8}
 
-# Mirrored nets that are judged, and nets that only name a twin in the table. The steering
-# switches of outp are gated by trimK and those of outn by the inverted bit.
-TWINS = [(f"trim{bit}", f"xtrim_trimb{bit}") for bit in range(5)]
-FLOATING = "floating"
+FLOATING = "unnamed"
+CENTRE_UNITS = [("xtrim_d0_0", "xtrim_dh")]
+MAGIC_NAME = re.compile(r"net_n?\d+_")
 
 DEVICE = re.compile(r"^\*\s+device instance \$(\d+)\s+\S+\s+\S+\s+(-?[\d.]+),(-?[\d.]+)\s+(\S+)")
 
@@ -234,16 +233,19 @@ def device_nets(text):
 
 
 def merge_floating(found, connected):
-    """Couplings with every net that no device touches taken as one net.
+    """Couplings with every net that no device touches, or that Magic named, taken as one net.
 
-    Magic leaves each rhigh body as a net of its own with no terminal, named by a corner of its
-    shape, so a body and its mirror image carry unrelated names. Taken together they are their own
-    mirror image, and each side's coupling to all of them is still compared.
+    Magic leaves each rhigh body as a net of its own with no terminal, and names a net that no
+    label names (a trim unit's drain) by a corner of its shape, so such a net and its mirror image
+    carry unrelated names. Taken together they are their own mirror image, and each side's coupling
+    to all of them is still compared.
     """
+    def name(net):
+        return net if net in connected and not MAGIC_NAME.match(net) else FLOATING
+
     merged = {}
     for (first, second), value in found.items():
-        first = first if first in connected else FLOATING
-        second = second if second in connected else FLOATING
+        first, second = name(first), name(second)
         if first == second:
             continue
         key = tuple(sorted((first, second)))
@@ -255,7 +257,9 @@ def mirror_coupling(netlist):
     """Largest difference in fF between a mirrored pair's couplings to mirrored nets."""
     text = Path(netlist).read_text()
     found = merge_floating(couplings.read_couplings(text), device_nets(text))
-    mirror = couplings.mirror_map(couplings.PAIRS + TWINS)
+    # The trim lines run the full width of the unit row, so each is its own mirror image, and the
+    # drains of bit 0's unit and of the extra unit sit on the two centre columns.
+    mirror = couplings.mirror_map(couplings.PAIRS + CENTRE_UNITS)
     worst = (0.0, None)
     for a, b in couplings.PAIRS:
         rows, _ = couplings.pair_table(found, a, b, mirror)

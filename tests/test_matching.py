@@ -168,3 +168,21 @@ def test_coupling_floating_bodies(tmp_path):
     print(f"  {worst:+.4f} fF, {where}")
     assert abs(worst) == pytest.approx(0.7)
     assert matching.FLOATING in where
+
+
+def test_coupling_magic_named_drains(tmp_path):
+    print("matching: unit drains named by Magic count as one net, so a mirrored pair of them balances")
+    text = (CASES / "matching_couplings.spice").read_text().replace("Cw1 outn vss 1.7f", "Cw1 outn vss 2.0f")
+    extra = ["X20 net_9_65_52_34 unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u",
+             "X21 net_n11_95_52_34 unit_gate vdda vdda sg13_lv_pmos w=0.5u l=5u",
+             "Cw30 outp net_9_65_52_34 0.3f", "Cw31 outn net_9_65_52_34 0.1f",
+             "Cw32 outp net_n11_95_52_34 0.1f", "Cw33 outn net_n11_95_52_34 0.3f"]
+    case = tmp_path / "drains.spice"
+    case.write_text(text.replace(".ends comparator", "\n".join(extra) + "\n.ends comparator"))
+    worst, where = matching.mirror_coupling(case)
+    print(f"  balanced: {worst:+.4f} fF, {where}")
+    assert abs(worst) < 1e-9
+    case.write_text(case.read_text().replace("Cw33 outn net_n11_95_52_34 0.3f", "Cw33 outn net_n11_95_52_34 0.6f"))
+    worst, where = matching.mirror_coupling(case)
+    print(f"  one drain 0.3 fF heavier on outn: {worst:+.4f} fF, {where}")
+    assert abs(worst) == pytest.approx(0.3)

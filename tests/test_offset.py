@@ -38,6 +38,14 @@ from slaqo.offset import (
 
 CASES = Path(__file__).parent / "cases"
 MV = 1e-3
+# the recorded logs in tests/cases ran with the bench's earlier latch clock of 25 ns
+RECORDED_CLOCK_NS = 25.0
+
+
+@pytest.fixture(autouse=True)
+def recorded_clock(monkeypatch):
+    monkeypatch.setattr(offset, "CLOCK_NS", RECORDED_CLOCK_NS)
+    monkeypatch.setattr(offset, "READ_NS", RECORDED_CLOCK_NS - offset.EDGE_NS)
 
 
 def word_offsets(base, weights):
@@ -236,8 +244,9 @@ def test_replay_rejects_a_cycle_that_the_search_would_not_take():
 
 # decks
 
-def test_decks_share_the_circuit_and_include_only_header_and_netlist():
+def test_decks_share_the_circuit_and_include_only_header_and_netlist(monkeypatch):
     print("decks: same circuit text at room and corner, bias before core")
+    monkeypatch.setattr(offset, "CLOCK_NS", CLOCK_NS)
     room = offset_deck("Room", "h.spice", "n.spice", 0.8, room_plan(), 1.2, 27)
     corner = offset_deck("Corner", "h.spice", "n.spice", 0.8, corner_plan(11), 1.08, -40)
     assert room.split(".option")[0].splitlines()[1:] == corner.split(".option")[0].splitlines()[1:]
@@ -253,7 +262,7 @@ def test_decks_share_the_circuit_and_include_only_header_and_netlist():
     assert "tran 0.1n " in room and " 0 1n" in room
     assert "set num_threads=1" in room
     assert "option temp=-40" in corner and "alter vsupply dc = 1.08" in corner
-    assert "alter @vclock[pulse] = [ 0 1.08 12n 0.5n 0.5n 12n 25n ]" in corner
+    assert "alter @vclock[pulse] = [ 0 1.08 29n 0.5n 0.5n 12n 42n ]" in corner
 
 
 def test_corner_deck_moves_the_trim_word_with_half_nanosecond_edges():
@@ -336,10 +345,15 @@ def test_a_log_of_another_plan_fails():
         read_searches(parse_log(case("offset_corner.log")), corner_plan(13), 1.2, "corner")
 
 
+def test_bench_clock_gives_the_conversion_settle_time():
+    print("clock: the preamp settles 29 ns before each decision, as from a trial edge to a latch edge")
+    assert CLOCK_NS - offset.HIGH_NS - 2 * offset.EDGE_NS == pytest.approx(29.0)
+
+
 def test_a_late_cycle_fails():
     print("log: a decision read 2 ns after its planned instant")
     text = case("offset_corner.log")
-    planned = 40 * CLOCK_NS + READ_NS
+    planned = 40 * offset.CLOCK_NS + offset.READ_NS
     late = re.sub(r"^(cycle 40 \S+ \S+ \S+) \S+$", lambda m: f"{m.group(1)} {(planned + 2) * 1e-9:.6g}", text,
                   flags=re.M)
     assert late != text

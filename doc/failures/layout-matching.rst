@@ -44,3 +44,16 @@ mirror_coupling now reads 0.160 fF (outn / outp to vss), the largest pair
 difference. Left as it is: the load segments' resistor bodies come out of the
 extraction as floating nets (``net_*_67_1``) that the bench takes for nets of
 their own image; each couples to one output only, up to 0.157 fF.
+
+Later change
+------------
+The vss shields along the unit row were taken out again, because they
+slowed the preamplifier (``preamp-output-wiring.rst``). The bench then read
+0.92 fF, from two faults of its own mirror map rather than of the layout:
+it took trimK and the inverted bit as mirror images, while both run the full
+width of the unit row and are each their own, and it compared each trim
+unit's drain, which Magic names by a corner of its shape, with itself
+instead of with the unit across the centre line. Every net that Magic
+named, and every net with no device, now counts as one net in the
+comparison, and the drains of bit 0's unit and of the extra unit are each
+other's mirror images. It reads 0.12 fF.

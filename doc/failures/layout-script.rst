@@ -25,3 +25,10 @@ the script.
 The script was later written again with fixed coordinates
 (``doc/failures/layout-fixed-coordinates.rst``). Its error exit and the
 deletion of a stale GDS carry over, and the spine search named above is gone.
+
+A second planted layout fault made ``signoff run signoff/comparator.toml``
+build two layouts at once, and one build stopped with "No such file or
+directory: '/tmp/via_stack_code_pre.py'". The kit's PCell library writes its
+preprocessed modules to the temporary folder under fixed names and deletes
+them after loading, so the two runs deleted each other's files. ``make
+layout`` now gives each run a TMPDIR of its own.

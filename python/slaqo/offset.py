@@ -22,8 +22,11 @@ ROOM_TEMP = 27.0
 ROOM_VDD = 1.2
 RELTOL = "1e-5"
 
-# latch clock of 25 ns: low for 12 ns while the preamp settles, high for 12 ns to decide
-CLOCK_NS = 25.0
+# Latch clock of 42 ns: low for 29 ns while the preamp settles, as from a trial edge to the latch
+# edge in a conversion, and high for 12 ns to decide. With 12 ns low, the drawn core's preamp
+# outputs (75 fF of wiring each) kept part of a 5 mV overdrive into the next decision, which moved
+# a trip point by 0.16 mV at ss_cold.
+CLOCK_NS = 42.0
 EDGE_NS = 0.5
 HIGH_NS = 12.0
 CLOCK_DELAY_NS = CLOCK_NS - HIGH_NS - 2 * EDGE_NS
@@ -32,7 +35,7 @@ CLOCK_DELAY_NS = CLOCK_NS - HIGH_NS - 2 * EDGE_NS
 READ_NS = CLOCK_NS - EDGE_NS
 
 # The reference loop of the trim DAC takes about 150 ns to settle after a change of word to
-# within 0.01 mV at the input, so each new word gets six cycles before its first test.
+# within 0.01 mV at the input, so each new word gets six cycles (252 ns) before its first test.
 SETTLE_CYCLES = 6
 # a held decision is forced by a decision this far past the bound of the search
 SET_OVERDRIVE = 5e-3
