@@ -246,3 +246,23 @@ Run                          before_mv   after_mv    memory_mv
 Every trip point of both decks was the same at the tighter ``reltol``, and
 the trim word (17) and the conversion count (8) did not move. The planted
 runs read back 3 mV within 0.008 mV each way.
+
+Offset bench with the conversion's settle time
+----------------------------------------------
+
+The bench's latch clock is now 42 ns, low for 29 ns
+(``doc/failures/offset-bench-settle.rst``). Run on 2026-12-24 at ss_cold on
+sample 17 of the redrawn core's extraction (``signoff sim signoff/slaqo.toml
+offset --corner ss_cold --samples 20``, then ``python3 -m slaqo.offset
+--reltol 1e-6`` with that sample's header and netlist in build/lead):
+
+============================ =========== =========== =========== ==========
+Run                          before_mv   after_mv    memory_mv   trim word
+============================ =========== =========== =========== ==========
+``reltol=1e-5``              0.9961      -0.1348     0.0156      17
+``reltol=1e-6``              0.9961      -0.1328     0.0195      17
+============================ =========== =========== =========== ==========
+
+The trimmed trip points moved by one step of the held-state search
+(0.0039 mV) at the tighter ``reltol``, and the trim word and the conversion
+count (8) did not move.

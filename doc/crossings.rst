@@ -78,7 +78,10 @@ the script from ``benches/sources.inc``, and its cells include the top level
 (``cells/slaqo.spice``, ``cells/slaqo_cosim.spice``) and the logic netlist
 ``build/logic/sar_logic_cosim.spice``. Its words are read from its waveform by
 the code readout of ``python/slaqo``. A point's parameter (``ramp_us``,
-``vthresh``) replaces the default on the deck's own ``.param`` line. Every run
+``vthresh``) replaces the default on the deck's own ``.param`` line. The
+offset bench is a command (``python3 -m slaqo.offset``), so the script writes
+the crossing's header and the cells into the run folder and runs it with the
+environment that ``signoff`` gives a command bench. Every run
 has its own folder and a ``.spiceinit`` that sets one thread and loads the
 kit's OSDI models.
 
@@ -94,40 +97,39 @@ The runs differ from sign-off in three ways:
   over 20 mismatch samples, run once here, so ``offset`` shows only the
   systematic offset and the trim loop working at the crossing, and
   ``path_select`` the nominal trip point.
-- The noise bench runs at 85 C at every crossing, as its row asks. The table
-  below, run before that change, has it at -40 C at ss_cold_bcs.
+- The noise bench runs at 85 C at every crossing, as its row asks.
 - ``latch_decision`` is a stretch row that sign-off judges at ss_cold alone.
   Here it is judged at every crossing.
 
 Results
 -------
 
-The table below predates the hold fix of ``doc/failures/hold-droop.rst``
-(vcm at vdda/3, top-plate and reference switches at L = 0.5 um).
-
-Run with ``make crossings`` on 2026-12-23 (finished 04:26 UTC), all three
-crossings, 27 ngspice runs, 818 CPU seconds of ngspice in all. Each
-figure is from the schematic netlists in ``cells/``. For a row that takes
-several runs the worst is judged.
+Run with ``python3 scripts/crossings.py --benches startup sampler_ron noise
+stability latch offset range --jobs 3`` on 2026-12-24 (finished 08:18 UTC) at
+commit ba26cdd's cells (the redrawn core's schematic, the trim reference at
+vref/4, the offset bench's 42 ns clock), all three crossings, 27 runs, 477
+CPU seconds in all. Each figure is from the schematic netlists in
+``cells/``. For a row that takes several runs the worst is judged. The
+full-scale conversion was not run at this commit; its last record is below.
 
 =========================== ====================== ============== ============ ============ ============
 Row                         Figure                 Limit          ff_hot_low   ss_cold_bcs  ff_hot_wcs
 =========================== ====================== ============== ============ ============ ============
-bias_startup (ramp 1 us)    time_us                at most 5 us   0            0            0
+bias_startup (ramp 1 us)    time_us                at most 5 us   0.427        0.302        0.566
 bias_startup (ramp 100 us)  time_us                at most 5 us   0            0            0
 mux_on_resistance           mux_kohm               at most 2 kohm 0.451        1.492        0.301
-top_switch_on_resistance    top_kohm               at most 2 kohm 0.460        0.380        0.359
+top_switch_on_resistance    top_kohm               at most 2 kohm 0.306        0.856        0.185
 bit9_time_constant          bit9_tau_ns            at most 6 ns   1.848        4.210        1.145
-comparator_noise            input_mv               at most 0.3 mV 0.246        0.193        0.219
-loop_stability              phase_margin_deg       at least 45    82.8         75.2         74.3
-latch_decision (stretch)    decision_ns            at most 8 ns   1.217        1.623        0.748
-offset_untrimmed            before_mv              printed        -0.078       -0.078       -0.078
-offset_trimmed              after_mv               within 1.2 mV  -0.047       -0.016       -0.047
+comparator_noise (85 C)     input_mv               at most 0.3 mV 0.287        0.296        0.254
+loop_stability              phase_margin_deg       at least 45    82.0         82.0         82.8
+latch_decision (stretch)    decision_ns            at most 8 ns   1.323        1.786        0.821
+offset_untrimmed            before_mv              printed        -0.020       -0.020       -0.020
+offset_trimmed              after_mv               within 1.2 mV  -0.002       0            0
 path_select (vthresh 0.5)   trip_mv                within 20 mV   -0.47        -0.41        -2.91
 path_select (vthresh 0.75)  trip_mv                within 20 mV   0.53         1.03         -3.97
-(printed)                   tail_ua                               34.04        16.57        22.90
-(printed)                   unity_gain_mhz                        3.66         3.47         2.84
-(printed)                   dc_loop_gain_db                       16.8         31.8         41.4
+(printed)                   tail_ua                               67.85        33.13        45.77
+(printed)                   unity_gain_mhz                        0.90         0.72         0.59
+(printed)                   dc_loop_gain_db                       30.4         34.2         32.7
 (printed)                   off_leak_na                           77.8         0.0057       77.7
 (printed)                   off_feed_na                           0.57         0.00         0.54
 =========================== ====================== ============== ============ ============ ============
@@ -135,23 +137,25 @@ path_select (vthresh 0.75)  trip_mv                within 20 mV   0.53         1
 Every row is met at every crossing, and no run failed. Note the following
 about the figures:
 
-- ``time_us`` is 0 because the bias current is already within 5 % of its final
-  value when the supply ramp ends, and the bench prints 0 in that case. The
-  final tail current is the same for both ramps.
-- The offset before trim reads -0.078 mV, the middle of the bisection's last
-  step, at every crossing, because a nominal core has less offset than one
-  step (0.156 mV). The trim word found at 27 C and 1.2 V was 16 at every
-  crossing.
+- The noise estimate on the schematic is 0.296 mV at ss_cold_bcs, close to
+  its 0.3 mV limit. The sign-off rows judge the extracted core, which reads
+  lower (0.214 mV at tt in the noise helper's run of the same deck), and the
+  schematic figure was not traced further.
+- The trim step found at 27 C and 1.2 V was 0.959 mV at ff_hot_low, 1.087 mV
+  at ss_cold_bcs and 0.810 mV at ff_hot_wcs, and the trim word was 16 at
+  every crossing. The offset before trim reads the middle of the bisection's
+  last step, because a nominal core has less offset than one step.
+- ``time_us`` is 0 for the 100 us ramp because the bias current is already
+  within 5 % of its final value when the supply ramp ends.
 - The mux on-resistance at ss_cold_bcs (1.49 kohm) is the tightest sampler
-  figure, against 2 kohm.
-- The kit's resistor model printed "voltage is greater than specified by
-  vmax" warnings at the start of some transients: 36 lines in the offset run
-  at ss_cold_bcs, 11 in the offset run at ff_hot_wcs and 2 in the latch run at
-  ff_hot_wcs. They are printed while ngspice solves the starting point of an
-  analysis, before gmin stepping, and never during a transient. They are counted in ``results.json`` and do not fail a run.
+  figure, against 2 kohm. The off path leaks 78 nA at the fast, hot
+  crossings, against the 20 nA of the plan's budget, which no row holds.
 
-Full-scale conversion and noise at 85 C
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The run of 2026-12-23, before the hold fix, the new trim reference and the
+redrawn core, is in the history of this file.
+
+Full-scale conversion, previous core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Run with ``python3 scripts/crossings.py --benches noise fullscale_lg --jobs 1
 --out build/dev/B/crossings`` on 2026-12-24 (finished 01:28 UTC), after the

@@ -314,7 +314,11 @@ printed and gates nothing.
 
 The figures come from the clean-clone ``.ci/run`` of commit 334b0b0 on
 2026-12-24 (4315 s on 8 cores), which ended SIGNOFF PASS on both
-configurations with every row met and every planted fault caught. The
+configurations with every row met and every planted fault caught. That run
+predates the redrawn core, the trim reference at vref/4, the noise estimate
+with the sampled kT/C and the logic's start request and reset synchroniser.
+The README's results table holds the figures of the first clean-clone run on
+those (commit ba26cdd), and this table was not redrawn from it. The
 decision_memory row ran at tt alone in that run, and its ss_cold and ff_hot
 figures are read from the same run's offset bench logs. The plots below come
 from the same run.

@@ -115,6 +115,23 @@ def test_end_codes_count_as_missing(offset_lsb, last, gone):
     assert int(np.isnan(dnl).sum()) == 1
 
 
+def test_long_full_scale_stretches_the_ramp():
+    print("dnl: weights 0.6 % long reach codes 925 to 927 only on a ramp stretched by the DAC's full scale")
+    from slaqo.dnl import full_scale_stretch
+    weights = ideal_weights() * 1.006
+    stretch = full_scale_stretch(weights, VREF)
+    print(f"  stretch {stretch:.5f}")
+    assert stretch == pytest.approx(1.006)
+    found, _ = transitions(sar(weights), VREF, 927)
+    assert np.isinf(found[-1])
+    _, missing = dnl_and_missing(found, VREF, 927)
+    assert missing.tolist() == [925, 926, 927]
+    found, _ = transitions(sar(weights), VREF, 927, stretch=stretch)
+    dnl, missing = dnl_and_missing(found, VREF, 927)
+    assert missing.size == 0 and np.isfinite(found).all()
+    assert full_scale_stretch(ideal_weights() * 0.99, VREF) == 1.0
+
+
 def test_memory_moves_transitions():
     # Code 512 to 513 is decided by bit 0 after a held 0 (bit 1 of 512), so it falls by half the gap.
     # Code 514 to 515 is decided after a held 1, so it rises by half the gap.

@@ -19,6 +19,8 @@ from .readout import CODES, MAX_CODE
 COARSE_STEPS_PER_LSB = 2
 BISECTIONS = 6
 MARGIN_LSB = 2
+# A frame this far over full scale ends on a 1 for any sample whose full scale is within 5 %.
+CONDITION_OVERRANGE = 1.05
 # path_select holds the range trip point within 20 mV of the threshold
 RANGE_GUARD_V = 0.025
 # the comparator's last decision, held into the next frame's first, after each conditioning frame
@@ -33,21 +35,25 @@ def last_code(path_name, vref):
     return int(np.floor((PATHS["hg"]["threshold"] - RANGE_GUARD_V) * CODES / vref + 1e-9)) - 1
 
 
-def ramp(vref, last, steps_per_lsb=COARSE_STEPS_PER_LSB):
-    """Inputs from MARGIN_LSB below zero to MARGIN_LSB past the top of code last, on a grid of steps_per_lsb."""
+def ramp(vref, last, steps_per_lsb=COARSE_STEPS_PER_LSB, stretch=1.0):
+    """Inputs from MARGIN_LSB below zero to MARGIN_LSB past the top of code last, on a grid of steps_per_lsb.
+
+    stretch (at least 1) is the DAC's full scale over the ideal one, so that a
+    sample whose weights run long still reaches code last on the ramp.
+    """
     lsb = vref / CODES
-    count = (last + 1 + 2 * MARGIN_LSB) * steps_per_lsb + 1
+    count = (int(np.ceil((last + 1) * max(stretch, 1.0))) + 2 * MARGIN_LSB) * steps_per_lsb + 1
     return np.arange(count) * lsb / steps_per_lsb - MARGIN_LSB * lsb
 
 
-def transitions(convert, vref, last, bisections=BISECTIONS):
+def transitions(convert, vref, last, bisections=BISECTIONS, stretch=1.0):
     """Input level of every transition 1..last+1 (at most 1023) of a monotonic transfer, and the count of conversions.
 
     convert(levels) returns the code of each level. A transition below the
     ramp reads -inf and one above it +inf. Each transition is found by
     bisection inside its coarse ramp step, all transitions in one batch a round.
     """
-    levels = ramp(vref, last)
+    levels = ramp(vref, last, stretch=stretch)
     codes = np.asarray(convert(levels))
     conversions = len(levels)
     if codes.shape != levels.shape or codes.min() < 0 or codes.max() > MAX_CODE:
@@ -120,9 +126,8 @@ def conditioned(model, path_name, held, vdd, vref):
     A frame at zero ends on a 0 and one at low-gain full scale on a 1, so
     the first decision of every measured frame sees the same held state.
     """
-    lsb = vref / CODES
     conditioner = path_frames("hg", [0.0], vdd)[0] if held == 0 else \
-        path_frames("lg", [vref + MARGIN_LSB * lsb], vdd)[0]
+        path_frames("lg", [vref * CONDITION_OVERRANGE], vdd)[0]
     expected = 0 if held == 0 else MAX_CODE
 
     def convert(levels):
@@ -141,12 +146,20 @@ def conditioned(model, path_name, held, vdd, vref):
     return convert
 
 
+def full_scale_stretch(weights, vref):
+    """The DAC's full scale (sum of the weights) over the ideal 1023 LSB, at least 1."""
+    return max(1.0, float(np.sum(weights)) / (vref * MAX_CODE / CODES))
+
+
 def measure_path(model, path_name, vdd, vref):
     """Worst DNL and missing codes of one path over both held states; also the DNL and INL of the worse state."""
     last = last_code(path_name, vref)
+    stretch = full_scale_stretch(model.params.dac_weight, vref)
+    if stretch > 1.0:
+        print(f"dnl: {path_name} ramp stretched by {100 * (stretch - 1):.2f} % for the DAC's full scale", flush=True)
     worst, worst_dnl, missing, conversions = -1.0, None, set(), 0
     for held in HELD_STATES:
-        found, count = transitions(conditioned(model, path_name, held, vdd, vref), vref, last)
+        found, count = transitions(conditioned(model, path_name, held, vdd, vref), vref, last, stretch=stretch)
         conversions += 2 * count
         dnl, gone = dnl_and_missing(found, vref, last)
         at = int(np.nanargmax(np.abs(dnl))) + 1

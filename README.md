@@ -48,67 +48,63 @@ search, the model's parameter writer and the bench measurements.
 
 ## Results
 
-The clean-clone `.ci/run` of commit 334b0b0 on 2026-12-24 (`git clone`,
-empty HOME, 8 cores, nothing else on the machine) took 4315 s, 72 minutes,
-against the 60 minutes aimed at (`doc/failures/ci-time.rst`). It synthesised
-the logic, passed pytest (346 tests) and the RTL and gate logic bench (88 of
-88 each), and ended **SIGNOFF PASS** on both `signoff/comparator.toml` and
-`signoff/slaqo.toml`: all 31 rows met and all 4 planted faults caught. Every
-figure below comes from that run. "Extracted" means the drawn core's C-only
-extraction with every other block as its schematic, and "model" the
-real-number model with its parameters from block simulations at the same
-corner and sample. After that run the decision_memory row was given the
-three corners that its limit asks for, where it had run at tt alone. The
-ss_cold and ff_hot figures of that row below are read from the same run's
-offset bench logs, which searched every sample at every corner. The commit
-that adds them is the one whose clean-clone run is recorded at the end of
-this section.
+The clean-clone `.ci/run` of commit ba26cdd on 2026-12-24 (`git clone`,
+empty HOME, 8 cores, nothing else on the machine) took about 71 minutes. It
+synthesised the logic, passed pytest (410 tests) and the RTL and gate logic
+bench (869 of 869 each, and both planted logic bugs caught), ended **SIGNOFF
+PASS** on `signoff/comparator.toml`, and caught all 4 planted faults of
+`signoff/slaqo.toml`. That configuration ended SIGNOFF FAIL: 29 of its 31
+rows were met, and the dnl bench stopped on sample 18 at ss_cold, whose DAC
+weights run 0.6 % long, so that neither its conditioning frame nor its ramp
+reached the top codes (`doc/failures/dnl-long-full-scale.rst`). Every figure
+below comes from that run, except the dnl and missing_codes rows, which name
+their own run. "Extracted" means the drawn core's C-only extraction with
+every other block as its schematic, and "model" the real-number model with
+its parameters from block simulations at the same corner and sample. The
+commit after that run mends the dnl bench.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
 | convert_typical, convert_corners | at most 3 LSB | 0 LSB | 0 LSB | 0 LSB | extracted |
-| levels_hg, levels_lg (six levels after a trim at 27 C and 1.2 V) | at most 3 LSB | 0, 0 | 0, 0 | 1, 1 | extracted |
+| levels_hg, levels_lg (six levels after a trim at 27 C and 1.2 V) | at most 3 LSB | 0, 0 | 0, 0 | 0, 0 | extracted |
 | model_hg, model_lg (model against transistors) | at most 2 LSB | 1, 1 | 1, 1 | 1, 1 | model and extracted |
-| settling (own row) | at most 0.1 mV | 0.0050 mV | 0.0058 mV | 0.0093 mV | extracted |
+| settling (own row) | at most 0.1 mV | 0.0065 mV | 0.0162 mV | 0.0073 mV | extracted |
 | tail_headroom (own row) | at least 100 mV | 295 mV | 173 mV | 408 mV | extracted |
-| hold_droop (own row) | within 0.39 mV | -0.034 mV | -0.073 mV | -0.184 mV | extracted |
-| hold_droop_low_supply (own row, ff_hot at 1.08 V) | within 0.39 mV | | | -0.196 mV | extracted |
+| hold_droop (own row) | within 0.39 mV | -0.034 mV | -0.074 mV | -0.182 mV | extracted |
+| hold_droop_low_supply (own row, ff_hot at 1.08 V) | within 0.39 mV | | | -0.195 mV | extracted |
 | path_select (20 samples, vthresh 0.5 and 0.75) | within 20 mV | -7.09 to 4.47 mV | -8.59 to 2.72 mV | -5.59 to 5.34 mV | range_latch |
-| offset_trimmed (20 samples) | within 1.2 mV | -0.66 to 0.52 mV | -0.54 to 0.73 mV | -0.58 to 0.35 mV | extracted |
-| offset_untrimmed (printed) | | -1.86 to 1.54 mV | -1.46 to 1.39 mV | -2.36 to 2.13 mV | extracted |
-| decision_memory (own row, 20 samples) | within 0.05 mV | -0.008 to -0.004 mV | -0.020 to 0 mV | -0.004 to 0.004 mV | extracted |
-| trim_conversions (20 samples) | at most 12 | 7 to 8 | 7 to 8 | 7 to 8 | model seeded with the extracted core |
-| comparator_noise (85 C, estimate) | at most 0.3 mV | 0.213 mV | 0.215 mV | 0.217 mV | extracted |
-| dnl, missing_codes (20 samples, both paths, noise-free transfer) | within 0.8 LSB, none | | 0.59 LSB, 0 | | model |
-| dnl_nominal, missing_codes_nominal (own rows) | within 0.8 LSB, none | 0.016 LSB, 0 | 0.024 LSB, 0 | 0.008 LSB, 0 | model |
-| sndr (stretch) | at least 56 dB | 59.7 dB | 60.2 dB | 59.1 dB | model |
-| loop_stability | at least 45 degrees | 66.6 | 63.3 | 70.4 | extracted |
-| latch_decision (stretch) | at most 8 ns | | 3.23 ns | | extracted |
+| offset_trimmed (20 samples) | within 1.2 mV | -0.42 to 0.59 mV | -0.58 to 0.33 mV | -0.51 to 1.01 mV | extracted |
+| offset_untrimmed (printed) | | -1.31 to 1.74 mV | -1.27 to 1.58 mV | -1.78 to 2.13 mV | extracted |
+| decision_memory (own row, 20 samples) | within 0.05 mV | 0.012 to 0.023 mV | 0.008 to 0.023 mV | 0 to 0.008 mV | extracted |
+| trim_conversions (20 samples) | at most 12 | 7 to 8 | 7 to 8 | 7 to 9 | model seeded with the extracted core |
+| comparator_noise (85 C, estimate with the sampled kT/C) | at most 0.3 mV | 0.208 mV | 0.209 mV | 0.213 mV | extracted |
+| dnl, missing_codes (20 samples, both paths, noise-free transfer) | within 0.8 LSB, none | | 0.57 LSB, 0 on 19 samples; sample 18 stopped the bench | | model |
+| dnl_nominal, missing_codes_nominal (own rows) | within 0.8 LSB, none | 0.039 LSB, 0 | 0.063 LSB, 0 | 0.008 LSB, 0 | model |
+| sndr (stretch) | at least 56 dB | 58.7 dB | 59.6 dB | 57.8 dB | model |
+| loop_stability | at least 45 degrees | 81.3 | 82.7 | 80.6 | extracted |
+| latch_decision (stretch) | at most 8 ns | | 3.28 ns | | extracted |
 | bias_startup (ramps of 1 and 100 us) | at most 5 us | 0 | 0.86 us | 0.33 us | schematic |
 | mux_on_resistance (own row) | at most 2 kohm | 0.45 | 1.49 | 0.30 | schematic |
 | top_switch_on_resistance (own row) | at most 2 kohm | 0.30 | 0.86 | 0.19 | schematic |
 | bit9_time_constant (own row) | at most 6 ns | 1.87 | 4.21 | 1.15 | schematic |
-| frontend_offset (own row, trim 16) | within 0.8 mV | -0.234 mV | -0.234 mV | -0.047 mV | extracted |
+| frontend_offset (own row, trim 16) | within 0.8 mV | -0.141 mV | -0.234 mV | 0.047 mV | extracted |
 | preamp_gain (core alone) | 5 to 8 | 6.08 | 6.07 | 5.73 | extracted, `signoff run signoff/comparator.toml` |
-| supply_current | at most 150 uA | 73.3 uA | | | transistors, logic included |
+| quad_centroid, load_centroid, trim_centroid (own rows) | at most 0.1 um | 0, 0, 0 | | | layout, `signoff/comparator.toml` |
+| mirror_coupling (own row) | at most 0.2 fF | 0.12 fF | | | extraction, `signoff/comparator.toml` |
+| supply_current | at most 150 uA | 74.8 uA | | | transistors, logic included |
 | logic_bench, logic_reset | none | 0 failures, 0 unknown outputs | | | RTL and gates in Icarus |
-| flow_setup, flow_hold, flow_drc | at least 0 ns, 0 | +1.10 ns, +0.17 ns, 0 | | | routed logic, slow and fast Liberty |
+| flow_setup, flow_hold, flow_drc | at least 0 ns, 0 | +1.12 ns, +0.12 ns, 0 | | | routed simulated netlist, slow corner at maximum RC, fast at minimum |
 
-The clean-clone `.ci/run` of commit 3039424, which gives decision_memory its
-three corners, ran on 2026-12-24 in the same way and took 4658 s. It passed
-pytest (346 tests) and the logic bench, and ended SIGNOFF PASS on both
-configurations (spec 31 of 31, faults 4 of 4). decision_memory read -0.008
-to -0.004 mV at tt, -0.020 to 0 mV at ss_cold and -0.004 to +0.004 mV at
-ff_hot, as in the table. The commits after it touch only the README and `doc/`.
-
-The drawn core passes DRC and LVS (159 devices, 17 ports) in `signoff run
-signoff/comparator.toml`, which also catches its planted layout fault. In
-the same run of `signoff/slaqo.toml` the reference-switch fault failed
-frontend_offset, the inverted-decision logic fault failed logic_bench, bit 3
-with half its units failed dnl_nominal and bit 9 one unit short failed
-missing_codes_nominal, each through the model's parameter writer where it is
-a DAC fault. The crossing corners are recorded in `doc/crossings.rst` and the
-power runs at ss_cold and ff_hot in `doc/logic_views.rst`.
+The drawn core passes DRC and LVS (165 devices, 16 ports) in `signoff run
+signoff/comparator.toml`, which also catches both planted layout faults: a
+latch reset switch drawn onto the wrong net (LVS) and the input quad slipped
+into a side-by-side pair (quad_centroid, 4.82 um). In the same run of
+`signoff/slaqo.toml` the reference-switch fault failed frontend_offset, the
+inverted-decision logic fault failed logic_bench, bit 3 with half its units
+failed dnl_nominal and bit 9 one unit short failed missing_codes_nominal,
+each through the model's parameter writer where it is a DAC fault. The
+crossing corners are recorded in `doc/crossings.rst` and the power runs at
+ss_cold and ff_hot in `doc/logic_views.rst`.
 
 ## Commands
 
