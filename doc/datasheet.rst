@@ -312,16 +312,15 @@ Rows with one corner are specified there alone. A row with samples holds
 over every mismatch sample, and its worst sample is given. A stretch row is
 printed and gates nothing.
 
-The figures come from the clean-clone ``.ci/run`` of commit 334b0b0 on
-2026-12-24 (4315 s on 8 cores), which ended SIGNOFF PASS on both
-configurations with every row met and every planted fault caught. That run
-predates the redrawn core, the trim reference at vref/4, the noise estimate
-with the sampled kT/C and the logic's start request and reset synchroniser.
-The README's results table holds the figures of the first clean-clone run on
-those (commit ba26cdd), and this table was not redrawn from it. The
-decision_memory row ran at tt alone in that run, and its ss_cold and ff_hot
-figures are read from the same run's offset bench logs. The plots below come
-from the same run.
+The figures come from the clean-clone ``.ci/run`` of commit ba26cdd on
+2026-12-24, the first on the redrawn core, the trim reference at vref/4, the
+noise estimate with the sampled kT/C and the logic's start request and reset
+synchroniser. In that run every row but dnl and missing_codes was met and
+every planted fault caught. The dnl bench stopped on one sample there
+(``doc/failures/dnl-long-full-scale.rst``), and its two rows come from the
+run of the commit that mends it, named in their rows. The plots below were
+not drawn again: they come from the clean-clone run of commit 334b0b0, on the
+core as drawn before, and each names that folder.
 
 .. list-table::
    :header-rows: 1
@@ -349,13 +348,13 @@ from the same run.
      - at most 3 LSB
      - 0 LSB
      - 0 LSB
-     - 1 LSB
+     - 0 LSB
      - extracted, logic co-simulated
    * - levels_lg, six levels after a trim at 27 C and 1.2 V
      - at most 3 LSB
      - 0 LSB
      - 0 LSB
-     - 1 LSB
+     - 0 LSB
      - extracted, logic co-simulated
    * - model_hg, model against transistors
      - at most 2 LSB
@@ -377,55 +376,55 @@ from the same run.
      - schematic (range_latch)
    * - offset_trimmed, 20 samples
      - within 1.2 mV
-     - -0.66 to +0.52 mV
-     - -0.54 to +0.73 mV
-     - -0.58 to +0.35 mV
+     - -0.42 to +0.59 mV
+     - -0.58 to +0.33 mV
+     - -0.51 to +1.01 mV
      - extracted
    * - offset_untrimmed, 20 samples (printed)
      - none
-     - -1.86 to +1.54 mV
-     - -1.46 to +1.39 mV
-     - -2.36 to +2.13 mV
+     - -1.31 to +1.74 mV
+     - -1.27 to +1.58 mV
+     - -1.78 to +2.13 mV
      - extracted
    * - decision_memory, 20 samples
      - within 0.05 mV
-     - -0.008 to -0.004 mV
-     - -0.020 to 0 mV
-     - -0.004 to +0.004 mV
+     - +0.012 to +0.023 mV
+     - +0.008 to +0.023 mV
+     - 0 to +0.008 mV
      - extracted
    * - trim_conversions, 20 samples
      - at most 12
      - 7 to 8
      - 7 to 8
-     - 7 to 8
+     - 7 to 9
      - model seeded with the extracted offsets
    * - comparator_noise, rms at 85 C (estimate from .noise)
      - at most 0.3 mV
+     - 0.208 mV
+     - 0.209 mV
      - 0.213 mV
-     - 0.215 mV
-     - 0.217 mV
      - extracted
    * - dnl, 20 samples, both paths, noise-free transfer
      - within 0.8 LSB
      -
-     - 0.59 LSB
+     - 0.57 LSB
      -
-     - model
+     - model, run of e419945
    * - missing_codes, 20 samples, both paths
      - none
      -
      - 0
      -
-     - model
+     - model, run of e419945
    * - dnl_nominal and missing_codes_nominal
      - within 0.8 LSB, none
-     - 0.016 LSB, 0
-     - 0.024 LSB, 0
+     - 0.039 LSB, 0
+     - 0.063 LSB, 0
      - 0.008 LSB, 0
      - model
    * - supply_current at 1.2 V, 27 C, 1 MS/s
      - at most 150 uA
-     - 73.3 uA
+     - 74.8 uA
      -
      -
      - extracted, logic as transistors
@@ -437,20 +436,20 @@ from the same run.
      - schematic (bias)
    * - loop_stability, phase margin
      - at least 45 degrees
-     - 66.6 degrees
-     - 63.3 degrees
-     - 70.4 degrees
+     - 81.3 degrees
+     - 82.7 degrees
+     - 80.6 degrees
      - extracted
    * - sndr (stretch)
      - at least 56 dB
-     - 59.7 dB
-     - 60.2 dB
-     - 59.1 dB
+     - 58.7 dB
+     - 59.6 dB
+     - 57.8 dB
      - model
    * - latch_decision at 0.4 mV (stretch)
      - at most 8 ns
      -
-     - 3.23 ns
+     - 3.28 ns
      -
      - extracted
    * - logic_bench
@@ -467,13 +466,13 @@ from the same run.
      - RTL and gate netlist in Icarus
    * - flow_setup, slow and fast corners, 5 % derate
      - at least 0 ns
-     - +1.10 ns
+     - +1.12 ns
      -
      -
      - routed logic, static timing
    * - flow_hold, slow and fast corners, 5 % derate
      - at least 0 ns
-     - +0.17 ns
+     - +0.12 ns
      -
      -
      - routed logic, static timing
@@ -503,9 +502,9 @@ from the same run.
      - schematic (sampler)
    * - settling, preamplifier drift before each decision
      - at most 0.1 mV
-     - 0.0050 mV
-     - 0.0058 mV
-     - 0.0093 mV
+     - 0.0065 mV
+     - 0.0162 mV
+     - 0.0073 mV
      - extracted, logic co-simulated
    * - tail_headroom, across the preamplifier tail at sampling
      - at least 100 mV
@@ -516,20 +515,20 @@ from the same run.
    * - hold_droop, worst input over ten bit cycles
      - within 0.39 mV
      - -0.034 mV
-     - -0.073 mV
-     - -0.184 mV
+     - -0.074 mV
+     - -0.182 mV
      - extracted (front end)
    * - hold_droop_low_supply, ff_hot at 1.08 V
      - within 0.39 mV
      -
      -
-     - -0.196 mV
+     - -0.195 mV
      - extracted (front end)
    * - frontend_offset at trim 16
      - within 0.8 mV
+     - -0.141 mV
      - -0.234 mV
-     - -0.234 mV
-     - -0.047 mV
+     - +0.047 mV
      - extracted (front end)
    * - preamp_gain (comparator configuration)
      - 5 to 8
@@ -543,6 +542,18 @@ from the same run.
      -
      -
      - layout
+   * - quad_centroid, load_centroid, trim_centroid (comparator configuration)
+     - at most 0.1 um
+     - 0, 0, 0 um
+     -
+     -
+     - layout, kit extraction
+   * - mirror_coupling (comparator configuration)
+     - at most 0.2 fF
+     - 0.12 fF
+     -
+     -
+     - extracted
 
 Rows that the run does not meet stand on the sign-off pending list with their
 best figure, and are printed as unmet here.

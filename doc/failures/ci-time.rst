@@ -86,3 +86,17 @@ memory and range before each whole-circuit transient), the offset bench's
 six settling cycles at each table word, and the memory deck's window, which
 searches +-4 mV where the held-state trip points lie within a few tenths of
 a millivolt of the single one.
+
+Redrawn core
+------------
+The clean-clone run of commit ba26cdd took about 71 minutes: the
+specification rows 3608 s and the four faults 354 s, with pytest, the logic
+bench and the comparator configuration before them. The offset bench's latch
+clock went from 25 to 42 ns in that commit (``offset-bench-settle.rst``),
+which makes its 60 runs about 1.7 times as long, and the 60 offset runs still
+finished within the first 20 minutes, beside the dnl runs. The 45 minutes
+that the redrawn core's issue asks for are not reached, and the row stays
+pending.
+
+The run of commit e419945, which mends the dnl bench, took 4423 s (74
+minutes): the specification rows 3957 s and the faults 367 s.

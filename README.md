@@ -61,7 +61,13 @@ below comes from that run, except the dnl and missing_codes rows, which name
 their own run. "Extracted" means the drawn core's C-only extraction with
 every other block as its schematic, and "model" the real-number model with
 its parameters from block simulations at the same corner and sample. The
-commit after that run mends the dnl bench.
+commit after that run, e419945, mends the dnl bench. Its clean-clone run on
+2026-12-24, made in the same way, took 4423 s (74 minutes) and exited 0:
+pytest 411 passed, the logic bench 869 of 869 on RTL and gates, and **SIGNOFF
+PASS** on both configurations, with all 31 rows of `signoff/slaqo.toml` met
+(dnl 0.11 to 0.57 LSB over its 20 samples, no missing code) and all 4 of its
+planted faults and both layout faults caught. Every other figure of that run
+equals the one below, since nothing else changed between the two commits.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -78,7 +84,7 @@ commit after that run mends the dnl bench.
 | decision_memory (own row, 20 samples) | within 0.05 mV | 0.012 to 0.023 mV | 0.008 to 0.023 mV | 0 to 0.008 mV | extracted |
 | trim_conversions (20 samples) | at most 12 | 7 to 8 | 7 to 8 | 7 to 9 | model seeded with the extracted core |
 | comparator_noise (85 C, estimate with the sampled kT/C) | at most 0.3 mV | 0.208 mV | 0.209 mV | 0.213 mV | extracted |
-| dnl, missing_codes (20 samples, both paths, noise-free transfer) | within 0.8 LSB, none | | 0.57 LSB, 0 on 19 samples; sample 18 stopped the bench | | model |
+| dnl, missing_codes (20 samples, both paths, noise-free transfer; run of e419945) | within 0.8 LSB, none | | 0.57 LSB, 0 | | model |
 | dnl_nominal, missing_codes_nominal (own rows) | within 0.8 LSB, none | 0.039 LSB, 0 | 0.063 LSB, 0 | 0.008 LSB, 0 | model |
 | sndr (stretch) | at least 56 dB | 58.7 dB | 59.6 dB | 57.8 dB | model |
 | loop_stability | at least 45 degrees | 81.3 | 82.7 | 80.6 | extracted |
